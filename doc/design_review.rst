@@ -1,0 +1,120 @@
+Design review
+=============
+
+We keep the review of the architecture here as one table. R1 to R13 are the findings of the plan's review, C1 to C3
+the cases of the second review of the plan, which were worked by reasoning on the plan and not simulated. A row
+names the test or run that covers it, or the pending row that stands for it while its part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R1
+     - A plain cross-coupled lsup_x1 at typ puts 3.3 V on its latch PMOS before anything moves, and the pull-down's
+       gate charge takes the low node below VSS.
+     - high
+     - Every up-shifter gets VDD-gated NMOS and PMOS protection and a stacked output. Down-shifters take A through a
+       VDD-gated thick pass device.
+     - Stress bench of lsup_x1 at typ, smallest slew (pending cell:lsup_x1, check:stress).
+   * - R2
+     - lsupprot_x1 at fast with VDD ramped to 0 V sees 3.6 V gate to body.
+     - high
+     - Stress is split into operating (all corners) and sequencing (typ and slow). The library is specified for
+       VDDH up to 3.3 V while VDD is off or ramping.
+     - The locked rows \*_seq_stress bind at typ and slow only. Stress bench of lsupprot_x1 at fast (pending
+       cell:lsupprot_x1).
+   * - R3
+     - One-row VDDH cells stacked across a VSS rail put two islands 0.78 um apart (NW.b1).
+     - high
+     - VDDH cells are two rows tall on CoreSite with SIZE w BY 7.56.
+     - tests/test_template.py checks the island against the side neighbours, the rows above and below and the
+       outer taps, one 5 nm step in and out. Abutment of the first VDDH cell in every flip (pending cell:lsup_x1).
+   * - R4
+     - The first single-row windows broke TGO.b, TGO.e, pSD.i1 and pSD.j1 and took the kit's NWell overhang as
+       0.24 um.
+     - high
+     - ThickGateOx keeps 0.43 um from an outer rail line, PMOS and NMOS gates on one poly line keep 0.80 um, the
+       island keeps 2.10 um from a side edge in the middle band.
+     - tests/test_template.py against a hand calculation, including the 0.30 um overhang of sg13g2_dlhq_1 and
+       sg13g2_slgcp_1 as measured. DRC and abutment of the first thick cell (pending cell:lsup_x1).
+   * - R5
+     - The rule table holds only the 0.62 um NW.c1 and NW.d1, which leave no room for an island PMOS.
+     - high
+     - The DigiBnd values are read from the NW.c1.dig, NW.d1.dig and NW.e1.dig checks of sg13g2_maximal.drc.
+     - tests/test_template.py reads 0.31, 0.31 and 0.24 um from the kit deck and fails on a copy without the checks
+       and on a garbled value.
+   * - R6
+     - A protected node held only by leakage sits 0.33 um past the first-order bound, failing a correct cell.
+     - high
+     - Bounds are extended by S x log10(Icrit / Ihold) and DIBL x (Vds - 0.1 V), measured on the kit's models.
+       gmin is 1e-15 S.
+     - Pending check:stress (hand calculation at 84 mV/dec, ratio 2,900, 0.035 V).
+   * - R7
+     - lsupen_x1's VDDH output drove thin kit gates in the block, and the routed check does not judge voltages.
+     - medium
+     - lsupen_x1 drives only a VDDH port. The project adds a level check on the routed netlist.
+     - Pending check:levels and fault:vddh_into_kit_gate.
+   * - R8
+     - lsdn_x1 took inputs up to 3.6 V on thick devices rated 3.3 V, and its stress rows skipped fast.
+     - medium
+     - The down-shifters take A through a VDD-gated pass device, and their stress rows bind at all corners.
+     - Stress bench of lsdn_x1 at fast and the level-range unit test (pending cell:lsdn_x1).
+   * - R9
+     - At slow the thick protection NMOS sets the leg current, so halving only the thin pull-down may not break the
+       10 % match.
+     - medium
+     - Legs are sized at slow on the thick device at its rated length, and the fault halves both devices of a leg.
+     - DC run at slow (pending cell:lsup_x1), fault:leg_half_width.
+   * - R10
+     - CI on a 2-core machine could pass 60 minutes.
+     - medium
+     - CI prints each stage's time and the core count.
+     - .ci/run prints the stage times and ``nproc``.
+   * - R11
+     - lsdn_x1's pass device clips its node below a thin inverter's trip point, so the rise delay is 3 ns to 46 ns.
+     - high
+     - A Metal1 and Metal2 finger capacitor couples A onto the node past the trip point, and a PMOS keeper restores
+       it.
+     - Bench of lsdn_x1 at slow and typ with 30 mismatch samples (pending cell:lsdn_x1).
+   * - R12
+     - lsupen_x1 at typ lifts the ISO-controlled PMOS's channel node above VDDH, 3.35 V to 3.39 V gate to drain.
+     - high
+     - ISO-controlled devices with an internal node on their channel are gated from a reduced-swing copy of ISO.
+     - Stress bench of lsupen_x1 at typ (pending cell:lsupen_x1).
+   * - R13
+     - A separate double-height site lets pdngen lay VDD on rails where the base rows have VSS.
+     - medium
+     - Two-row cells declare SITE CoreSite with SIZE w BY 7.56, and no other site exists.
+     - The LEF writer accepts only CoreSite (tests/test_lef.py). Block floorplan and routed LVS (pending
+       block:central).
+   * - C1
+     - No stress transient switches a VDDH-level input while VDD is off. With VDD at 0 V the protection gates sit at
+       0 V, so a latch leg resting at VDDH already has its protection PMOS at 3.3 V, and an ISO edge coupled
+       through the pull-down's gate-drain capacitance lifts the leg further. Operating transients switch ISO only
+       with both supplies up, and sequencing transients only ramp supplies, so neither figure sees it.
+     - high
+     - The sequencing transients also carry both edges of every VDDH-level input (ISO of lsupen_x1, A of the
+       down-shifters) with VDD held at 0 V, at the smallest and largest slew and load. This is part of the stress
+       checker's bench list in doc/benches.rst.
+     - Pending case:C1 and check:stress.
+   * - C2
+     - The corners move VDD and VDDH together, so no bench runs an up-shifter at low VDD with high VDDH, where the
+       latch PMOS holds about three times harder against a pull-down that still has only about 0.4 V of overdrive.
+       Each supply is within its own range there, and the Liberty voltage ranges allow the pair.
+     - high
+     - The three corners stay. Every up-shifter also gets function and delay benches at VDD 1.08 V with VDDH
+       3.6 V and at VDD 1.32 V with VDDH 3.0 V, and its legs are sized to switch at both (doc/benches.rst).
+     - Pending case:C2 until the first up-shifter is drawn.
+   * - C3
+     - lsupen_x1's clamp NMOS must pull X low with VDD off, so it cannot sit behind a VDD-gated device and its drain
+       is on X. With ISO low its gate is at 0 V, so it has no headroom at 3.3 V, and A falling couples X above
+       VDDH. An ISO pull-down on a latch leg has the same fault. Sizing cannot remove it.
+     - high
+     - A thick NMOS in series above each ISO pull-down, gated from the existing bias node one threshold below VDDH,
+       keeps full VDDH off the pull-down's drain and still conducts with VDD off (doc/benches.rst, lsupen_x1).
+     - Pending case:C3 and cell:lsupen_x1.

@@ -1,0 +1,1 @@
+"""Level-shifter and isolation row cells for IHP SG13G2."""

@@ -1,0 +1,287 @@
+import argparse
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as kdb
+
+from iclevelshift.kit import LAYERS
+
+CELLS_TOML = Path(__file__).resolve().parent.parent / "cells" / "cells.toml"
+
+SITE_WIDTH_NM = 480
+ROW_HEIGHT_NM = 3780
+GRID_NM = 5
+METALS = ("Metal1", "Metal2")
+
+DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+SUPPLY_USES = {"power": "POWER", "ground": "GROUND"}
+RAIL_PINS = {"VDD", "VSS"}
+
+
+class LefError(RuntimeError):
+    pass
+
+
+# CELL TABLE
+
+def load_cell(name, cells_path=CELLS_TOML):
+    cells_path = Path(cells_path)
+    if not cells_path.is_file():
+        raise LefError(f"cell table {cells_path} not found")
+    try:
+        table = tomllib.loads(cells_path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise LefError(f"{cells_path}: {error}") from error
+    cell = table.get(name)
+    if not isinstance(cell, dict):
+        raise LefError(f"cell {name} is not in {cells_path}")
+    for key in ("rows", "ports", "supplies", "pins"):
+        if key not in cell:
+            raise LefError(f"cell {name} in {cells_path} has no {key}")
+    return cell
+
+
+def port_kinds(name, cell):
+    kinds = {}
+    for port in cell["ports"]:
+        pin = cell["pins"].get(port)
+        supply = cell["supplies"].get(port)
+        if pin is not None and supply is not None:
+            raise LefError(f"{name}: {port} is both a signal pin and a supply")
+        if pin is not None:
+            direction = DIRECTIONS.get(pin.get("direction"))
+            if direction is None:
+                raise LefError(f"{name}: pin {port} has direction {pin.get('direction')!r}")
+            kinds[port] = (direction, "SIGNAL")
+        elif supply is not None:
+            use = SUPPLY_USES.get(supply)
+            if use is None:
+                raise LefError(f"{name}: supply {port} is {supply!r}, not power or ground")
+            kinds[port] = ("INOUT", use)
+        else:
+            raise LefError(f"{name}: port {port} is neither in pins nor in supplies")
+    return kinds
+
+
+# LAYOUT ACCESS
+
+def read_top_cell(gds_path, name):
+    if not gds_path.is_file():
+        raise LefError(f"{gds_path} not found")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(gds_path))
+    except RuntimeError as error:
+        raise LefError(f"{gds_path}: {error}") from error
+    for cell in layout.top_cells():
+        if cell.name == name:
+            return layout, cell
+    raise LefError(f"{gds_path} has no top cell {name}")
+
+
+def layer_region(layout, cell, layer_name):
+    index = layout.find_layer(*LAYERS[layer_name])
+    if index is None:
+        return kdb.Region()
+    return kdb.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def layer_labels(layout, cell, layer_name):
+    index = layout.find_layer(*LAYERS[layer_name])
+    if index is None:
+        return []
+    return [shape.text for shape in cell.shapes(index).each() if shape.is_text()]
+
+
+def to_nm(value, dbu):
+    exact = value * dbu * 1000
+    nm = round(exact)
+    if abs(exact - nm) > 1e-6:
+        return None
+    return nm
+
+
+def um_text(value, dbu, where):
+    nm = to_nm(value, dbu)
+    if nm is None or nm % GRID_NM:
+        raise LefError(f"{where}: coordinate {value * dbu:.6f} um is off the {GRID_NM} nm grid")
+    sign = "-" if nm < 0 else ""
+    return f"{sign}{abs(nm) // 1000}.{abs(nm) % 1000:03d}"
+
+
+def rect_lines(region, dbu, where, indent):
+    if not region.non_rectilinear().is_empty():
+        raise LefError(f"{where}: shape is not rectilinear")
+    boxes = [polygon.bbox() for polygon in
+             region.decompose_trapezoids_to_region(kdb.Polygon.TD_simple).each()]
+    boxes.sort(key=lambda box: (box.bottom, box.left, box.top, box.right))
+    lines = []
+    for box in boxes:
+        corners = " ".join(um_text(value, dbu, where)
+                           for value in (box.left, box.bottom, box.right, box.top))
+        lines.append(f"{indent}RECT {corners} ;")
+    return lines
+
+
+# GEOMETRY
+
+def cell_size(name, layout, cell, rows):
+    boundary = layer_region(layout, cell, "prBoundary")
+    if boundary.is_empty():
+        raise LefError(f"{name}: no prBoundary (189/4) shape")
+    if not boundary.is_box():
+        raise LefError(f"{name}: prBoundary is not a single rectangle")
+    box = boundary.bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise LefError(f"{name}: prBoundary starts at {box.left * layout.dbu:.3f}, "
+                       f"{box.bottom * layout.dbu:.3f}, not at 0, 0")
+    if rows not in (1, 2):
+        raise LefError(f"{name}: rows = {rows!r}, must be 1 or 2")
+
+    width = to_nm(box.width(), layout.dbu)
+    height = to_nm(box.height(), layout.dbu)
+    if height != rows * ROW_HEIGHT_NM:
+        raise LefError(f"{name}: height {box.height() * layout.dbu:.4f} um, "
+                       f"expected {rows * ROW_HEIGHT_NM / 1000:.2f} um for {rows} row(s)")
+    if width is None or width <= 0 or width % SITE_WIDTH_NM:
+        raise LefError(f"{name}: width {box.width() * layout.dbu:.4f} um "
+                       f"is not a multiple of {SITE_WIDTH_NM / 1000:.2f} um")
+    return box
+
+
+def port_shapes(name, layout, cell, ports):
+    pins = {metal: layer_region(layout, cell, f"{metal}.pin") for metal in METALS}
+    labels = {metal: layer_labels(layout, cell, f"{metal}.text") for metal in METALS}
+
+    shapes = {}
+    for port in ports:
+        shapes[port] = {metal: kdb.Region() for metal in METALS}
+        found = False
+        for metal in METALS:
+            for label in labels[metal]:
+                if label.string != port:
+                    continue
+                found = True
+                touched = pins[metal].interacting(kdb.Texts([label]))
+                if touched.is_empty():
+                    point = label.trans.disp
+                    raise LefError(f"{name}: label {port} at {point.x * layout.dbu:.3f}, "
+                                   f"{point.y * layout.dbu:.3f} on {metal}.text "
+                                   f"touches no {metal}.pin shape")
+                shapes[port][metal] += touched
+        if not found:
+            raise LefError(f"{name}: port {port} has no label on Metal1.text or Metal2.text")
+
+    # shorted labels
+    for metal in METALS:
+        for index, first in enumerate(ports):
+            for second in ports[index + 1:]:
+                if not (shapes[first][metal] & shapes[second][metal]).is_empty():
+                    raise LefError(f"{name}: labels {first} and {second} "
+                                   f"sit on the same {metal}.pin shape")
+
+    return {port: {metal: region.merged() for metal, region in by_metal.items()}
+            for port, by_metal in shapes.items()}
+
+
+def obstructions(layout, cell, shapes):
+    result = {}
+    for metal in METALS:
+        metal_region = (layer_region(layout, cell, metal)
+                        + layer_region(layout, cell, f"{metal}.pin")).merged()
+        for by_metal in shapes.values():
+            metal_region -= by_metal[metal]
+        result[metal] = metal_region
+    return result
+
+
+# LEF TEXT
+
+def build_lef(name, gds_dir, cells_path=CELLS_TOML):
+    cell_entry = load_cell(name, cells_path)
+    kinds = port_kinds(name, cell_entry)
+    ports = list(cell_entry["ports"])
+
+    layout, cell = read_top_cell(Path(gds_dir) / f"{name}.gds", name)
+    dbu = layout.dbu
+    box = cell_size(name, layout, cell, cell_entry["rows"])
+    shapes = port_shapes(name, layout, cell, ports)
+    blocked = obstructions(layout, cell, shapes)
+
+    width = um_text(box.width(), dbu, f"{name} prBoundary")
+    height = um_text(box.height(), dbu, f"{name} prBoundary")
+    lines = [
+        f"# Generated by: python -m iclevelshift.lef {name}; do not edit",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {width} BY {height} ;",
+        "  SYMMETRY X Y ;",
+        "  SITE CoreSite ;",
+    ]
+
+    for port in ports:
+        direction, use = kinds[port]
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use != "SIGNAL" and port in RAIL_PINS:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for metal in METALS:
+            if shapes[port][metal].is_empty():
+                continue
+            lines.append(f"      LAYER {metal} ;")
+            lines += rect_lines(shapes[port][metal], dbu, f"{name} pin {port}", "        ")
+        lines += ["    END", f"  END {port}"]
+
+    if any(not region.is_empty() for region in blocked.values()):
+        lines.append("  OBS")
+        for metal in METALS:
+            if blocked[metal].is_empty():
+                continue
+            lines.append(f"    LAYER {metal} ;")
+            lines += rect_lines(blocked[metal], dbu, f"{name} {metal} obstruction", "      ")
+        lines.append("  END")
+
+    lines += [f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def write_lefs(names, gds_dir, out_dir, cells_path=CELLS_TOML):
+    texts = {name: build_lef(name, gds_dir, cells_path) for name in names}
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, text in texts.items():
+        path = out_dir / f"{name}.lef"
+        path.write_text(text, newline="\n")
+        paths.append(path)
+    return paths
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m iclevelshift.lef",
+                                     description="Write LEF abstracts from cell GDS files.")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--gds-dir", default="build/gds")
+    parser.add_argument("--out-dir", default="build/lef")
+    parser.add_argument("--cells-toml", default=str(CELLS_TOML))
+    args = parser.parse_args(argv)
+
+    try:
+        paths = write_lefs(args.cells, args.gds_dir, args.out_dir, args.cells_toml)
+    except LefError as error:
+        print(f"lef: error: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
