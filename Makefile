@@ -39,7 +39,8 @@ $(VENV)/.stamp: pyproject.toml
 # VIEWS
 gds: $(GDS)
 
-$(BUILD)/gds/%.gds: cells/%/%.py $(SOURCES) | setup
+.SECONDEXPANSION:
+$(BUILD)/gds/%.gds: cells/$$*/$$*.py $(SOURCES) | setup
 	$(PYTHON) -m iclevelshift.gds $* --out-dir $(BUILD)/gds
 
 lef: $(LEF)
