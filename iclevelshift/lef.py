@@ -1,13 +1,13 @@
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
 
+from iclevelshift import cells
+from iclevelshift.cells import CELLS_TOML
 from iclevelshift.kit import LAYERS
 
-CELLS_TOML = Path(__file__).resolve().parent.parent / "cells" / "cells.toml"
 
 SITE_WIDTH_NM = 480
 ROW_HEIGHT_NM = 3780
@@ -26,20 +26,7 @@ class LefError(RuntimeError):
 # CELL TABLE
 
 def load_cell(name, cells_path=CELLS_TOML):
-    cells_path = Path(cells_path)
-    if not cells_path.is_file():
-        raise LefError(f"cell table {cells_path} not found")
-    try:
-        table = tomllib.loads(cells_path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise LefError(f"{cells_path}: {error}") from error
-    cell = table.get(name)
-    if not isinstance(cell, dict):
-        raise LefError(f"cell {name} is not in {cells_path}")
-    for key in ("rows", "ports", "supplies", "pins"):
-        if key not in cell:
-            raise LefError(f"cell {name} in {cells_path} has no {key}")
-    return cell
+    return cells.load_cell(name, ("rows", "ports", "supplies", "pins"), cells_path, LefError)
 
 
 def port_kinds(name, cell):

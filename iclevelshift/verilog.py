@@ -1,10 +1,11 @@
 import argparse
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-CELLS_TOML = Path(__file__).resolve().parent.parent / "cells" / "cells.toml"
+from iclevelshift import cells
+from iclevelshift.cells import CELLS_TOML
+
 
 POWER_GUARD = "USE_POWER_PINS"
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!~&|^()]))")
@@ -18,20 +19,7 @@ class VerilogError(RuntimeError):
 # CELL TABLE
 
 def load_cell(name, cells_path=CELLS_TOML):
-    cells_path = Path(cells_path)
-    if not cells_path.is_file():
-        raise VerilogError(f"cell table {cells_path} not found")
-    try:
-        table = tomllib.loads(cells_path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise VerilogError(f"{cells_path}: {error}") from error
-    cell = table.get(name)
-    if not isinstance(cell, dict):
-        raise VerilogError(f"cell {name} is not in {cells_path}")
-    for key in ("function", "ports", "supplies", "pins"):
-        if key not in cell:
-            raise VerilogError(f"cell {name} in {cells_path} has no {key}")
-    return cell
+    return cells.load_cell(name, ("function", "ports", "supplies", "pins"), cells_path, VerilogError)
 
 
 # FUNCTION PARSER
