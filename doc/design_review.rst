@@ -74,7 +74,8 @@ names the test or run that covers it, or the pending row that stands for it whil
      - CI on a 2-core machine could pass 60 minutes.
      - medium
      - CI prints each stage's time and the core count.
-     - .ci/run prints the stage times and ``nproc``.
+     - .ci/run prints the stage times and ``nproc``. Its run on a clean clone with isoand_x1 alone took 22 s to set
+       up, 4 s to test, 3 s to build and 18 s to sign off on 8 cores.
    * - R11
      - lsdn_x1's pass device clips its node below a thin inverter's trip point, so the rise delay is 3 ns to 46 ns.
      - high
@@ -90,8 +91,8 @@ names the test or run that covers it, or the pending row that stands for it whil
      - A separate double-height site lets pdngen lay VDD on rails where the base rows have VSS.
      - medium
      - Two-row cells declare SITE CoreSite with SIZE w BY 7.56, and no other site exists.
-     - The LEF writer accepts only CoreSite (tests/test_lef.py). Block floorplan and routed LVS (pending
-       block:central).
+     - The LEF writer declares a two-row cell on CoreSite with SIZE w BY 7.56 (test_two_row_cell in
+       tests/test_lef.py). Block floorplan and routed LVS (pending block:central).
    * - C1
      - No stress transient switches a VDDH-level input while VDD is off. With VDD at 0 V the protection gates sit at
        0 V, so a latch leg resting at VDDH already has its protection PMOS at 3.3 V, and an ISO edge coupled
