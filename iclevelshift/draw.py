@@ -40,11 +40,10 @@ class Canvas:
     def contact(self, x, y, size):
         self.rect("Cont", x, y, x + size, y + size)
 
-    def pin(self, text, x1, y1, x2, y2, label_at=(), metal="Metal1"):
-        """Pin metal; label_at=None draws a piece of the pin without a label of its own."""
+    def pin(self, text, x1, y1, x2, y2, label_at=None, labelled=True, metal="Metal1"):
         self.rect(metal, x1, y1, x2, y2)
         self.rect(metal + ".pin", x1, y1, x2, y2)
-        if label_at is None:
+        if not labelled:
             return
         lx, ly = label_at or ((x1 + x2) / 2, (y1 + y2) / 2)
         self.label(metal + ".text", text, round(lx / GRID) * GRID, round(ly / GRID) * GRID)

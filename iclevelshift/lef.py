@@ -7,10 +7,8 @@ import klayout.db as kdb
 from iclevelshift import cells
 from iclevelshift.cells import CELLS_TOML
 from iclevelshift.kit import LAYERS
+from iclevelshift.template import read_site
 
-
-SITE_WIDTH_NM = 480
-ROW_HEIGHT_NM = 3780
 GRID_NM = 5
 METALS = ("Metal1", "Metal2")
 
@@ -126,14 +124,15 @@ def cell_size(name, layout, cell, rows):
     if rows not in (1, 2):
         raise LefError(f"{name}: rows = {rows!r}, must be 1 or 2")
 
+    site_width, row_height = (round(value * 1000) for value in read_site())
     width = to_nm(box.width(), layout.dbu)
     height = to_nm(box.height(), layout.dbu)
-    if height != rows * ROW_HEIGHT_NM:
+    if height != rows * row_height:
         raise LefError(f"{name}: height {box.height() * layout.dbu:.4f} um, "
-                       f"expected {rows * ROW_HEIGHT_NM / 1000:.2f} um for {rows} row(s)")
-    if width is None or width <= 0 or width % SITE_WIDTH_NM:
+                       f"expected {rows * row_height / 1000:.2f} um for {rows} row(s)")
+    if width is None or width <= 0 or width % site_width:
         raise LefError(f"{name}: width {box.width() * layout.dbu:.4f} um "
-                       f"is not a multiple of {SITE_WIDTH_NM / 1000:.2f} um")
+                       f"is not a multiple of {site_width / 1000:.2f} um")
     return box
 
 

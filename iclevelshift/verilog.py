@@ -6,7 +6,6 @@ from pathlib import Path
 from iclevelshift import cells
 from iclevelshift.cells import CELLS_TOML
 
-
 POWER_GUARD = "USE_POWER_PINS"
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!~&|^()]))")
 BINARY_LEVELS = ("|", "^", "&")  # loosest first, as in Verilog

@@ -97,10 +97,10 @@ def draw(layout, cell, template):
         c.contact(x - cont / 2, height - cont / 2, cont)
 
     # METAL1 SUPPLY STRAPS
-    c.pin("VSS", c1, 0, c1 + cont, n_lo + cont + endcap, label_at=None)
-    c.pin("VSS", c3o, 0, c3o + cont, no_hi + cont + endcap, label_at=None)
+    c.pin("VSS", c1, 0, c1 + cont, n_lo + cont + endcap, labelled=False)
+    c.pin("VSS", c3o, 0, c3o + cont, no_hi + cont + endcap, labelled=False)
     for x in (c1, c3):
-        c.pin("VDD", x, p_lo - endcap, x + cont, height, label_at=None)
+        c.pin("VDD", x, p_lo - endcap, x + cont, height, labelled=False)
 
     # ISOB
     band_lo = band_cy - endcap
