@@ -4,26 +4,44 @@ PDK_ROOT   ?= /opt/pdk
 BUILD      := build
 VENV       := .venv
 PYTHON     := $(VENV)/bin/python
-APT_NEEDS  := make patch rsync git python3 python3-venv
+PYTEST     := $(PYTHON) -m pytest -q
+APT_NEEDS  := patch rsync git python3 python3-venv
+KIT        := $(PDK_ROOT)/ihp-sg13g2
+KIT_DIRS   := $(KIT) $(KIT)/libs.tech/klayout/tech/drc/rule_decks \
+              $(addprefix $(KIT)/libs.ref/sg13g2_stdcell/,gds lef spice)
 
 export PDK_ROOT
 export TMPDIR ?= /tmp
 
-GDS     := $(CELLS:%=$(BUILD)/gds/%.gds)
-LEF     := $(CELLS:%=$(BUILD)/lef/%.lef)
-VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
-SOURCES := $(wildcard iclevelshift/*.py) cells/cells.toml
+GDS       := $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF       := $(CELLS:%=$(BUILD)/lef/%.lef)
+EXTRACTED := $(CELLS:%=$(BUILD)/extracted/%.spice)
+VERILOG   := $(CELLS:%=$(BUILD)/verilog/%.v)
+SOURCES   := $(wildcard iclevelshift/*.py) cells/cells.toml
+VIEWS     := $(GDS) $(LEF) $(EXTRACTED) $(VERILOG)
 
-.PHONY: all build setup gds lef extract verilog views signoff test lock clean
+# An empty view can only be left from a broken write, so it is rebuilt even when newer than its sources.
+EMPTY     := $(filter $(VIEWS),$(shell find $(BUILD) -type f -empty 2>/dev/null))
+
+.PHONY: all build setup kit gds lef extract verilog views signoff test lock clean FORCE
+.DELETE_ON_ERROR:
 
 all: build signoff
 
 build: gds lef extract verilog
 
 # SET-UP
-setup: $(VENV)/.stamp
+setup: kit $(VENV)/.stamp
 
-$(VENV)/.stamp: pyproject.toml
+# The kit is checked on every run, because the stamp can outlive a PDK_ROOT. make's own error
+# keeps the message to one line.
+kit:
+	$(if $(PDK_ROOT),,$(error PDK_ROOT is empty))
+	$(if $(wildcard $(PDK_ROOT)/.),,$(error PDK_ROOT $(PDK_ROOT) is not a folder))
+	$(foreach dir,$(KIT_DIRS),$(if $(wildcard $(dir)/.),,$(error kit folder missing: $(dir))))
+
+# make itself must be there already, as it runs this rule
+$(VENV)/.stamp: pyproject.toml | kit
 	@missing=""; for p in $(APT_NEEDS); do dpkg -s $$p >/dev/null 2>&1 || missing="$$missing $$p"; done; \
 	if [ -n "$$missing" ]; then \
 	  echo "apt-get install$$missing"; \
@@ -45,15 +63,17 @@ $(BUILD)/gds/%.gds: cells/$$*/$$*.py $(SOURCES) | setup
 
 lef: $(LEF)
 
-$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/cells.toml | setup
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds $(SOURCES) | setup
 	$(PYTHON) -m iclevelshift.lef $* --gds-dir $(BUILD)/gds --out-dir $(BUILD)/lef
 
-extract: $(GDS)
-	signoff extract $(CONFIG) $(CELLS)
+extract: $(EXTRACTED)
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/$$*/$$*.cdl $(wildcard signoff/*.toml) | setup
+	signoff extract $(CONFIG) $*
 
 verilog: $(VERILOG)
 
-$(BUILD)/verilog/%.v: cells/cells.toml $(SOURCES) | setup
+$(BUILD)/verilog/%.v: $(SOURCES) | setup
 	$(PYTHON) -m iclevelshift.verilog $* --out-dir $(BUILD)/verilog
 
 # Copies the rebuilt views over the committed ones.
@@ -61,8 +81,10 @@ views: lef verilog
 	cp $(LEF) lef/
 	cp $(VERILOG) verilog/
 
+$(EMPTY): FORCE
+
 # SIGN-OFF
-signoff:
+signoff: $(VIEWS) | setup
 	signoff run $(CONFIG)
 
 lock:
@@ -70,7 +92,7 @@ lock:
 
 # TESTS
 test: setup
-	$(PYTHON) -m pytest -q
+	$(PYTEST)
 
 clean:
 	rm -rf $(BUILD)

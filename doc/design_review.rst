@@ -119,3 +119,51 @@ names the test or run that covers it, or the pending row that stands for it whil
      - A thick NMOS in series above each ISO pull-down, gated from the existing bias node one threshold below VDDH,
        keeps full VDDH off the pull-down's drain and still conducts with VDD off (doc/benches.rst, lsupen_x1).
      - Pending case:C3 and cell:lsupen_x1.
+
+Changes after the plan
+----------------------
+
+isoand_x1 was redrawn from an ISO inverter, a NAND and an output inverter (8 sites) to two NOR2 stages (6 sites),
+and its nearest kit cell became sg13g2_nor2b_1 in place of sg13g2_and2_1. We worked the cases below on the new
+circuit by reading the netlist and the layout. D1 to D3 were run as listed, D4 and D5 wait for the Liberty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - D1
+     - With ISO asserted and A floating, A's gates must sit only in stacks that ISO cuts, or A draws crowbar current.
+     - high
+     - The first stage's ISO PMOS is at the VDD end of the pull-up, and its ISO NMOS holds n at 0, so A's NMOS has
+       0 V on both sides and A's PMOS no path to VDD.
+     - LVS against cells/isoand_x1/isoand_x1.cdl, which fixes the order of the series PMOS. Clamp current bench
+       (pending spec:isoand_x1_clamp_current).
+   * - D2
+     - The first layout's A pin was 0.27 um wide with Metal1 0.20 um beside it, and the router found 3.8 access
+       points per placement.
+     - medium
+     - Every input pin is 0.33 um wide or has 0.30 um of free Metal1 beside it (doc/row_template.rst). A and ISO
+       are now 0.47 um and 0.50 um wide.
+     - tests/test_pins.py, and the LEF writer stops on a pin that breaks the rule.
+   * - D3
+     - A 6-site cell must still abut the kit cells and itself in every flip.
+     - medium
+     - The cell keeps the kit's NWell extent and tap grid.
+     - ``signoff run`` drc, abutment and lef, all passing on the 6-site cell.
+   * - D4
+     - ISO now reaches four gates (0.4225 um2, against 0.1924 um2 before), so a wide isolation enable net carries
+       about twice the load per cell.
+     - low
+     - None. The clamp acts through one stage, and ISO's pin capacitance will be in the Liberty for the placer to
+       buffer against.
+     - Pending iclevelshiftcells:liberty.
+   * - D5
+     - X rises through two series PMOS, as in sg13g2_nor2b_1, not through one as in sg13g2_and2_1.
+     - low
+     - The output PMOS are 1.12 um each, the sizes of sg13g2_nor2_1, so X has the drive of the nearest kit cell.
+     - Pending iclevelshiftcells:arcs.

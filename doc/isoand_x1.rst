@@ -1,10 +1,12 @@
 isoand_x1
 =========
 
-isoand_x1 clamps X to 0 while ISO is asserted. It is an inverter on ISO, a NAND of A and the inverted ISO (isob),
-and an output inverter. The isob device sits at the foot of the NMOS stack and the A device above it, so with ISO
-asserted the stack is cut and a floating A can only move the node between them. The A PMOS then has VDD on both
-sides, because the isob PMOS holds the NAND output at VDD. No stack that A reaches is left uncut.
+isoand_x1 clamps X to 0 while ISO is asserted. It is two NOR2 stages: the first makes n = !(A | ISO), the second
+X = !(n | ISO). ISO reaches the output stage directly, so the clamp acts through one gate. In the first stage the
+ISO PMOS sits at the VDD end of the series pull-up and the A PMOS below it, so with ISO asserted the pull-up is cut
+and the ISO NMOS holds n at 0. A floating A then sees n on one side of its NMOS and VSS on the other, and the node
+between the two PMOS has no path to VDD. No stack that A reaches is left uncut, and a floating A draws only
+leakage.
 
 .. list-table::
    :header-rows: 1
@@ -12,30 +14,74 @@ sides, because the isob PMOS holds the NAND output at VDD. No stack that A reach
    * - device
      - function
      - W / L (um)
-   * - MN0, MP0
-     - ISO inverter
-     - 0.64 / 0.13, 0.84 / 0.13
-   * - MN1, MN2
-     - NAND stack, isob at the foot
-     - 0.64 / 0.13
-   * - MP1, MP2
-     - NAND pull-ups
+   * - MN0, MN1
+     - first stage pull-downs (A, ISO)
+     - 0.55 / 0.13
+   * - MP0, MP1
+     - first stage pull-up, ISO at VDD, then A
      - 0.84 / 0.13
-   * - MN3, MP3
-     - output inverter
-     - 0.74 / 0.13, 1.12 / 0.13
+   * - MN2, MN3
+     - output pull-downs (ISO, n)
+     - 0.74 / 0.13
+   * - MP2, MP3
+     - output pull-up, ISO at VDD, then n
+     - 1.12 / 0.13
 
-The NAND and output devices have the sizes of sg13g2_and2_1, so the drive of X matches the kit's AND.
+The output stage has the sizes of sg13g2_nor2_1, and the first stage those of the B_N inverter of sg13g2_nor2b_1,
+which computes the same function (Y = !A & B_N, with B_N as data) but leaves its data input on an uncut inverter.
+The nearest kit cell in cells/cells.toml is therefore sg13g2_nor2b_1. The datasheet will also set isoand_x1 beside
+sg13g2_and3_1, which has the same count of eight devices.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - gate area (um2)
+     - diffusion area (um2)
+   * - A
+     - 0.1807
+     -
+   * - ISO
+     - 0.4225
+     -
+   * - X
+     -
+     - 0.662
+
+These are the antenna figures of the LEF. Gate areas are W x L of the devices on each input net.
 
 Layout
 ------
 
-The cell is 8 sites wide (3.84 um x 3.78 um). The PMOS row is one diffusion strip. The NMOS row breaks once,
-between the NAND stack and the output inverter, because the NAND output is not a source of any other NMOS. ISO lands
-on a poly pad below the NMOS row, and the A, isob and inner-node pads sit in the band between the rows, each pulled
-left of its gate so that the diffusion column on its right can pass. The pins are on Metal1 and each holds a Via1
-on a routing track (ISO at x = 0.48 um, A at 1.92 um, X at 3.36 um).
+The cell is 6 sites wide (2.88 um x 3.78 um). Both diffusion rows run unbroken under four gate columns, in the
+order A, ISO, ISO, n from the left. The NMOS row reads VSS, A, n, ISO, VSS, ISO, X, n, VSS and the PMOS row n, A,
+m, ISO, VDD, ISO, m2, n, X, so the two stages share the middle supply column. Both rows step down in width from the
+output stage to the first stage at that column.
 
-The whole-library sign-off (`signoff run signoff/iclevelshiftcells.toml`) gives an area of 14.515 um2, against
-9.072 um2 for sg13g2_and2_1. The ISO inverter adds two devices, and placing the X and A pins on tracks leaves a
-0.48 um margin at the left edge, so the cell is three sites wider than the kit's AND.
+The band between the rows holds two Metal1 rows. The lower row carries the A pad, the ISO pad (on a poly bridge that
+joins the two ISO gates) and the X crossing from the NMOS drain to the PMOS drain. The upper row carries n from the
+first stage's drains to the pad of the n gate, which sits left of that gate so that X can pass on its right.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - Metal1 width (um)
+     - routing track (x, um)
+   * - A
+     - 0.47
+     - 0.48
+   * - ISO
+     - 0.50
+     - 1.44
+   * - X
+     - 0.41
+     - 2.40
+
+The whole-library sign-off (``signoff run signoff/iclevelshiftcells.toml``, after the redraw) gives an area of
+10.886 um2, against 9.072 um2 for sg13g2_nor2b_1 (5 sites) and 12.701 um2 for sg13g2_and3_1 (7 sites). The extra
+site over sg13g2_nor2b_1 carries the fourth gate column, which cuts A's stack.
+
+The first layout was 8 sites wide with an ISO inverter feeding a NAND of A and the inverted ISO. Its NMOS row broke
+once, and its A pin was 0.27 um wide with Metal1 0.20 um to its right, which a routing probe reached at only 3.8
+access points per placement.

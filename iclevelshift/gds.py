@@ -6,6 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .draw import DBU
+from .files import replacing
 from .kit import KitError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -38,13 +39,25 @@ def main(argv=None):
     parser.add_argument("--out-dir", default="build/gds")
     args = parser.parse_args(argv)
 
-    template = load_template()
+    try:
+        template = load_template()
+        layouts = {name: build(name, template)[0] for name in args.cells}
+    except KitError as error:
+        print(f"gds: error: {error}", file=sys.stderr)
+        return 1
+
+    # no time stamp, so that a rebuild gives the same bytes
+    options = db.SaveLayoutOptions()
+    options.format = "GDS2"
+    options.gds2_write_timestamps = False
+
     out = Path(args.out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    for name in args.cells:
-        layout, _ = build(name, template)
-        layout.write(str(out / f"{name}.gds"))
-        print(f"wrote {out / name}.gds")
+    for name, layout in layouts.items():
+        path = out / f"{name}.gds"
+        with replacing(path) as temporary:
+            layout.write(str(temporary), options)
+        print(f"wrote {path}")
     return 0
 
 

@@ -1,10 +1,11 @@
 import argparse
 import sys
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 import klayout.db as kdb
 
-from iclevelshift import cells
+from iclevelshift import antenna, cells, pins
 from iclevelshift.cells import CELLS_TOML
 from iclevelshift.kit import LAYERS
 from iclevelshift.template import read_site
@@ -182,6 +183,42 @@ def obstructions(layout, cell, shapes):
     return result
 
 
+# ANTENNA
+
+AREA_STEP = Decimal("0.0001")
+OXIDE2_NOTE = "# sg13g2_tech.lef gives antenna ratios for OXIDE1 only"
+
+
+def pin_antennas(layout, cell, cell_entry, kinds):
+    directions = {port: cell_entry["pins"][port]["direction"]
+                  for port, (_, use) in kinds.items() if use == "SIGNAL"}
+    try:
+        return antenna.pin_antennas(layout, cell, directions)
+    except antenna.AntennaError as error:
+        raise LefError(str(error)) from error
+
+
+def area_text(value):
+    """Square microns as the kit's LEF prints them: 4 decimals, trailing zeros dropped."""
+    text = str(Decimal(value).quantize(AREA_STEP, rounding=ROUND_HALF_UP))
+    return text.rstrip("0").rstrip(".")
+
+
+def antenna_lines(direction, figures, metals):
+    lines = []
+    if direction in ("OUTPUT", "INOUT") and figures.diffusion_area:
+        lines += [f"    ANTENNADIFFAREA {area_text(figures.diffusion_area)} LAYER {metal} ;"
+                  for metal in metals]
+    for model, area in (("OXIDE1", figures.thin_gate_area), ("OXIDE2", figures.thick_gate_area)):
+        if not area:
+            continue
+        if model == "OXIDE2":
+            lines.append(f"    {OXIDE2_NOTE}")
+        lines.append(f"    ANTENNAMODEL {model} ;")
+        lines += [f"      ANTENNAGATEAREA {area_text(area)} LAYER {metal} ;" for metal in metals]
+    return lines
+
+
 # LEF TEXT
 
 def build_lef(name, gds_dir, cells_path=CELLS_TOML):
@@ -194,6 +231,7 @@ def build_lef(name, gds_dir, cells_path=CELLS_TOML):
     box = cell_size(name, layout, cell, cell_entry["rows"])
     shapes = port_shapes(name, layout, cell, ports)
     blocked = obstructions(layout, cell, shapes)
+    antennas = pin_antennas(layout, cell, cell_entry, kinds)
 
     width = um_text(box.width(), dbu, f"{name} prBoundary")
     height = um_text(box.height(), dbu, f"{name} prBoundary")
@@ -215,6 +253,9 @@ def build_lef(name, gds_dir, cells_path=CELLS_TOML):
     for port in ports:
         direction, use = kinds[port]
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use == "SIGNAL":
+            metals = [metal for metal in METALS if not shapes[port][metal].is_empty()]
+            lines += antenna_lines(direction, antennas[port], metals)
         if use != "SIGNAL" and port in RAIL_PINS:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
@@ -235,22 +276,44 @@ def build_lef(name, gds_dir, cells_path=CELLS_TOML):
         lines.append("  END")
 
     lines += [f"END {name}", "", "END LIBRARY", ""]
+
+    # PIN ACCESS
+    inputs = [port for port, (direction, use) in kinds.items()
+              if direction == "INPUT" and use == "SIGNAL" and not shapes[port]["Metal1"].is_empty()]
+    try:
+        unreachable = pins.pin_access_violations(layout, cell, inputs)
+    except pins.PinError as error:
+        raise LefError(str(error)) from error
+    if unreachable:
+        raise LefError("; ".join(unreachable))
     return "\n".join(lines)
 
 
 def write_lefs(names, gds_dir, out_dir, cells_path=CELLS_TOML):
+    from iclevelshift.files import write_text
+
+    # port_kinds names only the cell, so its table errors get the file here
+    for name in names:
+        entry = load_cell(name, cells_path)
+        try:
+            port_kinds(name, entry)
+        except LefError as error:
+            raise LefError(f"{cells.shown_path(cells_path)}: {error}") from None
+
     texts = {name: build_lef(name, gds_dir, cells_path) for name in names}
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     paths = []
     for name, text in texts.items():
         path = out_dir / f"{name}.lef"
-        path.write_text(text, newline="\n")
+        write_text(path, text)
         paths.append(path)
     return paths
 
 
 def main(argv=None):
+    from iclevelshift.kit import KitError
+
     parser = argparse.ArgumentParser(prog="python -m iclevelshift.lef",
                                      description="Write LEF abstracts from cell GDS files.")
     parser.add_argument("cells", nargs="+", metavar="CELL")
@@ -261,7 +324,7 @@ def main(argv=None):
 
     try:
         paths = write_lefs(args.cells, args.gds_dir, args.out_dir, args.cells_toml)
-    except LefError as error:
+    except (LefError, KitError) as error:
         print(f"lef: error: {error}", file=sys.stderr)
         return 1
     for path in paths:

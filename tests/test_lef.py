@@ -1,11 +1,12 @@
 import subprocess
 import sys
+from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from iclevelshift import lef
+from iclevelshift import antenna, lef
 from iclevelshift.kit import LAYERS
 
 REPO = Path(__file__).resolve().parent.parent
@@ -56,6 +57,7 @@ MACRO fakecell
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.376 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 1.400 0.800 1.700 2.500 ;
@@ -65,9 +67,11 @@ MACRO fakecell
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.104 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.240 1.200 0.500 2.000 ;
+        RECT 0.240 1.200 0.570 2.000 ;
     END
   END A
   PIN VDD
@@ -104,13 +108,28 @@ END LIBRARY
 
 # LAYOUT BUILDERS
 
-def fakecell_shapes():
+# A's transistor: a gate 0.13 x 0.8 um (ANTENNAGATEAREA 0.104) whose poly runs round to a contact
+# under A; of its diffusion only the 0.47 x 0.8 um right-hand side has a contact, under X
+# (ANTENNADIFFAREA 0.376), the 0.1 x 0.8 um left-hand side is left floating.
+A_POLY_CONTACT = (0.3, 1.6, 0.46, 1.76)
+X_DIFF_CONTACT = (1.48, 1.6, 1.64, 1.76)
+
+
+def transistor_shapes():
     return {
+        "Activ": [(1.0, 1.4, 1.7, 2.2)],
+        "GatPoly": [(1.1, 1.2, 1.23, 2.45), (0.3, 2.3, 1.23, 2.45), (0.3, 1.55, 0.46, 2.45)],
+        "Cont": [A_POLY_CONTACT, X_DIFF_CONTACT],
+    }
+
+
+def fakecell_shapes():
+    return transistor_shapes() | {
         "prBoundary": [(0.0, 0.0, 1.92, 3.78)],
         "Metal1": [
             (0.0, -0.22, 1.92, 0.22),
             (0.0, 3.56, 1.92, 4.0),
-            (0.24, 1.2, 0.5, 2.0),
+            (0.24, 1.2, 0.57, 2.0),
             (1.4, 0.8, 1.7, 2.8),
             (1.2, 2.5, 1.7, 2.8),
             (0.7, 1.0, 1.1, 1.3),
@@ -119,7 +138,7 @@ def fakecell_shapes():
         "Metal1.pin": [
             (0.0, -0.22, 1.92, 0.22),
             (0.0, 3.56, 1.92, 4.0),
-            (0.24, 1.2, 0.5, 2.0),
+            (0.24, 1.2, 0.57, 2.0),
             (1.4, 0.8, 1.7, 2.8),
             (1.2, 2.5, 1.7, 2.8),
         ],
@@ -130,20 +149,26 @@ def fakecell_shapes():
 
 
 def tallcell_shapes():
+    # A drives the lower row's transistor; in the upper row X has a 0.5 x 0.6 um diffusion
+    # (ANTENNADIFFAREA 0.3) and feeds back into a 0.13 x 0.6 um gate (ANTENNAGATEAREA 0.078)
+    lower = transistor_shapes()
     return {
+        "Activ": lower["Activ"] + [(1.3, 5.0, 1.8, 5.6), (0.3, 5.0, 1.0, 5.6)],
+        "GatPoly": lower["GatPoly"] + [(0.6, 4.8, 0.73, 6.0), (0.6, 5.75, 1.7, 6.0)],
+        "Cont": [A_POLY_CONTACT, (1.47, 5.2, 1.63, 5.36), (1.47, 5.8, 1.63, 5.96)],
         "prBoundary": [(0.0, 0.0, 1.92, 7.56)],
         "Metal1": [
             (0.0, -0.22, 1.92, 0.22),
             (0.0, 3.56, 1.92, 4.0),
             (0.0, 7.34, 1.92, 7.78),
-            (0.24, 1.2, 0.5, 2.0),
+            (0.24, 1.2, 0.57, 2.0),
             (1.4, 4.5, 1.7, 6.5),
         ],
         "Metal1.pin": [
             (0.0, -0.22, 1.92, 0.22),
             (0.0, 3.56, 1.92, 4.0),
             (0.0, 7.34, 1.92, 7.78),
-            (0.24, 1.2, 0.5, 2.0),
+            (0.24, 1.2, 0.57, 2.0),
             (1.4, 4.5, 1.7, 6.5),
         ],
         "Metal1.text": [
@@ -222,6 +247,10 @@ def test_two_row_cell(gds_dir, cells_toml):
     text = lef.build_lef("tallcell", gds_dir, cells_toml)
     assert "  SIZE 1.920 BY 7.560 ;\n  SYMMETRY X Y ;\n  SITE CoreSite ;\n" in text
     assert text.count("SITE") == 1
+    assert ("  PIN X\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n"
+            "    ANTENNADIFFAREA 0.3 LAYER Metal1 ;\n"
+            "    ANTENNAMODEL OXIDE1 ;\n      ANTENNAGATEAREA 0.078 LAYER Metal1 ;\n"
+            "    PORT\n") in text
     assert ("  PIN VDDH\n    DIRECTION INOUT ;\n    USE POWER ;\n    PORT\n"
             "      LAYER Metal2 ;\n        RECT 0.860 4.500 1.060 7.000 ;\n    END\n") in text
     assert ("  PIN VSS\n    DIRECTION INOUT ;\n    USE GROUND ;\n    SHAPE ABUTMENT ;\n"
@@ -232,16 +261,102 @@ def test_two_row_cell(gds_dir, cells_toml):
 
 def test_partial_pin_leaves_rest_in_obs(gds_dir, cells_toml):
     shapes = fakecell_shapes()
-    shapes["Metal1.pin"].remove((0.24, 1.2, 0.5, 2.0))
-    shapes["Metal1.pin"].append((0.24, 1.2, 0.5, 1.6))
+    shapes["Metal1.pin"].remove((0.24, 1.2, 0.57, 2.0))
+    shapes["Metal1.pin"].append((0.24, 1.2, 0.57, 1.6))
     shapes["Metal1.text"] = [label for label in shapes["Metal1.text"] if label[0] != "A"]
     shapes["Metal1.text"].append(("A", 0.37, 1.4))
     write_gds(gds_dir / "fakecell.gds", "fakecell", shapes)
     text = lef.build_lef("fakecell", gds_dir, cells_toml)
     pin_a = text.split("  PIN A\n")[1].split("  END A\n")[0]
     obs = text.split("  OBS\n")[1]
-    assert "RECT 0.240 1.200 0.500 1.600 ;" in pin_a
-    assert "RECT 0.240 1.600 0.500 2.000 ;" in obs
+    assert "RECT 0.240 1.200 0.570 1.600 ;" in pin_a
+    assert "RECT 0.240 1.600 0.570 2.000 ;" in obs
+
+
+# ANTENNA
+
+def pin_text(text, name):
+    return text.split(f"  PIN {name}\n")[1].split(f"  END {name}\n")[0]
+
+
+def test_thin_and_thick_gates_on_one_input(gds_dir, cells_toml):
+    shapes = fakecell_shapes()
+    # a second Activ across A's poly run, under thick oxide: a 0.2 x 0.15 um gate
+    shapes["Activ"].append((0.55, 2.1, 0.75, 2.65))
+    shapes["ThickGateOx"] = [(0.45, 2.0, 0.85, 2.75)]
+    write_gds(gds_dir / "fakecell.gds", "fakecell", shapes)
+    text = lef.build_lef("fakecell", gds_dir, cells_toml)
+    assert pin_text(text, "A").startswith(
+        "    DIRECTION INPUT ;\n"
+        "    USE SIGNAL ;\n"
+        "    ANTENNAMODEL OXIDE1 ;\n"
+        "      ANTENNAGATEAREA 0.104 LAYER Metal1 ;\n"
+        "    # sg13g2_tech.lef gives antenna ratios for OXIDE1 only\n"
+        "    ANTENNAMODEL OXIDE2 ;\n"
+        "      ANTENNAGATEAREA 0.03 LAYER Metal1 ;\n"
+        "    PORT\n")
+
+
+def test_thick_gates_only_write_oxide2(gds_dir, cells_toml):
+    shapes = fakecell_shapes()
+    shapes["ThickGateOx"] = [(0.9, 1.1, 1.9, 2.5)]
+    write_gds(gds_dir / "fakecell.gds", "fakecell", shapes)
+    text = lef.build_lef("fakecell", gds_dir, cells_toml)
+    assert pin_text(text, "A").startswith(
+        "    DIRECTION INPUT ;\n"
+        "    USE SIGNAL ;\n"
+        "    # sg13g2_tech.lef gives antenna ratios for OXIDE1 only\n"
+        "    ANTENNAMODEL OXIDE2 ;\n"
+        "      ANTENNAGATEAREA 0.104 LAYER Metal1 ;\n"
+        "    PORT\n")
+    assert "ANTENNAMODEL OXIDE1" not in text
+    # the diffusion area does not depend on the oxide
+    assert "    ANTENNADIFFAREA 0.376 LAYER Metal1 ;\n" in pin_text(text, "X")
+
+
+def test_antenna_layer_is_the_pin_metal(gds_dir, cells_toml):
+    shapes = fakecell_shapes()
+    a_box = (0.24, 1.2, 0.57, 2.0)
+    shapes["Metal1.pin"].remove(a_box)
+    shapes["Metal2"].append(a_box)
+    shapes["Metal2.pin"] = [a_box]
+    shapes["Via1"] = [(0.28, 1.3, 0.47, 1.49)]
+    drop_label(shapes, "A")
+    shapes["Metal2.text"] = [("A", 0.37, 1.6)]
+    write_gds(gds_dir / "fakecell.gds", "fakecell", shapes)
+    text = lef.build_lef("fakecell", gds_dir, cells_toml)
+    assert pin_text(text, "A").startswith(
+        "    DIRECTION INPUT ;\n"
+        "    USE SIGNAL ;\n"
+        "    ANTENNAMODEL OXIDE1 ;\n"
+        "      ANTENNAGATEAREA 0.104 LAYER Metal2 ;\n"
+        "    PORT\n"
+        "      LAYER Metal2 ;\n")
+
+
+def test_supply_pins_carry_no_antenna(gds_dir, cells_toml):
+    write_gds(gds_dir / "tallcell.gds", "tallcell", tallcell_shapes())
+    text = lef.build_lef("tallcell", gds_dir, cells_toml)
+    for name in ("VDD", "VDDH", "VSS"):
+        assert "ANTENNA" not in pin_text(text, name)
+
+
+@pytest.mark.parametrize("value, text", [
+    ("0.6620", "0.662"), ("0.241800", "0.2418"), ("0.24185", "0.2419"), ("2.0154", "2.0154"),
+    ("1.00004", "1"), ("0.03", "0.03"),
+])
+def test_area_text_is_the_kits_format(value, text):
+    assert lef.area_text(Decimal(value)) == text
+
+
+def test_inout_signal_pin_follows_the_kits_order():
+    # sg13g2_sighold's SH: diffusion first, then the gate section
+    figures = antenna.PinAntenna("SH", Decimal("0.0975"), Decimal(0), Decimal("0.204"))
+    assert lef.antenna_lines("INOUT", figures, ["Metal1"]) == [
+        "    ANTENNADIFFAREA 0.204 LAYER Metal1 ;",
+        "    ANTENNAMODEL OXIDE1 ;",
+        "      ANTENNAGATEAREA 0.0975 LAYER Metal1 ;",
+    ]
 
 
 def test_command_line(gds_dir, cells_toml, tmp_path):
@@ -291,6 +406,11 @@ FAILURES = {
                              "labels X and A sit on the same Metal1.pin shape"),
     "off grid": (lambda shapes: shapes["Metal1"].append((0.7, 3.0, 0.802, 3.2)),
                  "off the 5 nm grid"),
+    "input reaching no gate": (lambda shapes: shapes["Cont"].remove(A_POLY_CONTACT),
+                               "fakecell: input pin A reaches no gate"),
+    "output reaching no diffusion": (lambda shapes: shapes["Cont"].remove(X_DIFF_CONTACT),
+                                     "fakecell: output pin X reaches no diffusion"),
+    "no contacts": (lambda shapes: shapes.pop("Cont"), r"fakecell: layer Cont \(6/0\) has no shapes"),
 }
 
 
@@ -333,3 +453,13 @@ def test_failed_cell_writes_no_file(gds_dir, cells_toml, tmp_path):
     with pytest.raises(lef.LefError):
         lef.write_lefs(["fakecell", "tallcell"], gds_dir, out_dir, cells_toml)
     assert not (out_dir / "fakecell.lef").exists()
+
+
+def test_narrow_input_pin_fails(gds_dir, cells_toml):
+    shapes = fakecell_shapes()
+    for layer in ("Metal1", "Metal1.pin"):
+        shapes[layer].remove((0.24, 1.2, 0.57, 2.0))
+        shapes[layer].append((0.24, 1.2, 0.5, 2.0))
+    write_gds(gds_dir / "fakecell.gds", "fakecell", shapes)
+    with pytest.raises(lef.LefError, match="input pin A is 0.260 um wide with 0.240 um of free Metal1"):
+        lef.build_lef("fakecell", gds_dir, cells_toml)

@@ -140,3 +140,52 @@ def test_swapped_model_fails_clamp_testbench(build, tmp_path):
     assert result.returncode != 0
     assert "FAIL A=0 ISO=1" in result.stdout
     assert "isoand_x1 clamp test: FAIL" in result.stdout
+
+
+# ERRORS NAME THE TABLE AND THE CELL
+
+def test_unknown_pin_names_file_and_cell(tmp_path):
+    cells_path = table_with(tmp_path, function='"A & !EN"')
+    result = run_generator("isoand_x1", "--out-dir", tmp_path / "out", "--cells-toml", cells_path)
+    assert result.returncode == 1
+    assert result.stderr == (f"verilog: error: {cells_path}: isoand_x1: function 'A & !EN': "
+                             "EN is not an input pin\n")
+    assert not (tmp_path / "out").exists()
+
+
+def test_table_inside_working_folder_is_shown_relative(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    cells_path = table_with(tmp_path / "cells", function='"A & !EN"')
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(verilog.VerilogError) as failure:
+        verilog.build_model("isoand_x1", cells_path)
+    assert str(failure.value) == "cells/cells.toml: isoand_x1: function 'A & !EN': EN is not an input pin"
+
+
+def test_clamp_error_names_file_and_cell(tmp_path):
+    cells_path = table_with(tmp_path, isolation='{ enable = "ISO", data = "A", clamp = 1 }')
+    with pytest.raises(verilog.VerilogError, match=rf"^{re.escape(str(cells_path))}: isoand_x1: function "):
+        verilog.build_model("isoand_x1", cells_path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace('function = "A & !ISO"\n', ""), "isoand_x1: no function"),
+    (lambda text: text.replace('direction = "output"', 'direction = "inout"'),
+     "isoand_x1: port X needs direction input or output in pins"),
+    (lambda text: text.replace("[isoand_x1.pins.X]", "[isoand_x1.pins.Y]"), "isoand_x1: port X needs direction"),
+    (lambda text: text.replace("rows = 1\n", "rows = = 1\n"), "(reading cell isoand_x1)"),
+])
+def test_table_errors_name_file_and_cell(change, message, tmp_path):
+    cells_path = tmp_path / "cells.toml"
+    cells_path.write_text(change(CELLS_TOML.read_text()))
+    with pytest.raises(verilog.VerilogError) as failure:
+        verilog.build_model("isoand_x1", cells_path)
+    assert str(failure.value).startswith(f"{cells_path}: ")
+    assert message in str(failure.value)
+
+
+def test_missing_table_names_file_and_cell(tmp_path):
+    cells_path = tmp_path / "cells.toml"
+    with pytest.raises(verilog.VerilogError) as failure:
+        verilog.build_model("isoand_x1", cells_path)
+    assert str(failure.value) == f"{cells_path}: isoand_x1: cell table not found"

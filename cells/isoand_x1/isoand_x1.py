@@ -1,7 +1,7 @@
 from iclevelshift.draw import Canvas
 
 NAME = "isoand_x1"
-SITES = 8
+SITES = 6
 
 
 def draw(layout, cell, template):
@@ -15,75 +15,68 @@ def draw(layout, cell, template):
     cont_act = r["Cnt_c"]
     cont_poly = r["Cnt_d"]
     gate = r["Gat_a"]
+    poly_act = r["Gat_d"]
     endcap = r["M1_c1"]
     m1_space = r["M1_b"]
 
-    # ROWS OF DEVICES
-    n_bottom, n_top = 0.76, 1.40        # ISO inverter and NAND
-    no_bottom, no_top = 0.70, 1.44      # output NMOS
-    p_bottom, p_top = 2.34, 3.18        # ISO inverter and NAND
-    po_bottom = 2.06                    # output PMOS
-
     # COLUMNS
-    x_act = 0.48
-    c0 = x_act + cont_act
-    g1 = c0 + cont + cont_gate
-    c1 = g1 + gate + 0.13
-    g2 = g1 + gate + 0.42
-    g3 = g2 + gate + 0.48
-    c2 = (g2 + gate + g3) / 2 - cont / 2
-    c3 = g3 + gate + 0.13
-    n_end = c3 + cont + cont_act
-    no_start = n_end + r["Act_b"]
-    c3o = no_start + cont_act
-    g4 = c3o + cont + cont_gate
-    c4 = g4 + gate + cont_gate
-    x_end = c4 + cont + cont_act
-    jog = g4 - 0.32
+    # Diffusion columns d0 to d4 alternate with the gates A, ISO, ISO and n. Both rows run unbroken:
+    # NMOS VSS A n ISO VSS ISO X n VSS, PMOS n A m ISO VDD ISO m2 n X.
+    pitch = cont + 2 * cont_gate + gate
+    x_act = (width - 4 * pitch - cont - 2 * cont_act) / 2
+    d = [x_act + cont_act + k * pitch for k in range(5)]
+    g = [column + cont + cont_gate for column in d[:4]]
+    x_end = d[4] + cont + cont_act
+    x_step = g[1] + gate + poly_act     # NOR2 diffusion starts clear of the first ISO gate
+
+    # ROWS
+    n2_bottom, n_top = 0.48, 1.22       # NMOS, NOR2 0.74 um and NOR1 0.55 um, tops aligned
+    n1_bottom = n_top - 0.55
+    p2_bottom, p_top = 2.06, 3.18       # PMOS, NOR2 1.12 um and NOR1 0.84 um
+    p1_bottom = p_top - 0.84
+    lower = 1.36                        # contact row of the A and ISO pads and the X crossing
+    upper = 1.75                        # contact row of the n pad and the n wire
 
     # ACTIVE
-    c.rect("Activ", x_act, n_bottom, n_end, n_top)
-    c.rect("Activ", no_start, no_bottom, x_end, no_top)
-    c.rect("Activ", x_act, p_bottom, x_end, p_top)
-    c.rect("Activ", jog, po_bottom, x_end, p_top)
+    c.rect("Activ", x_act, n1_bottom, d[2] + cont + cont_act, n_top)
+    c.rect("Activ", x_step, n2_bottom, x_end, n_top)
+    c.rect("Activ", x_act, p1_bottom, d[2] + cont + cont_act, p_top)
+    c.rect("Activ", x_step, p2_bottom, x_end, p_top)
 
     # GATES
     ext = r["Gat_c"]
-    for x in (g1, g2, g3):
-        c.rect("GatPoly", x, n_bottom - ext, x + gate, p_top + ext)
-    c.rect("GatPoly", g4, no_bottom - ext, g4 + gate, p_top + ext)
+    for x in g[:2]:
+        c.rect("GatPoly", x, n1_bottom - ext, x + gate, p_top + ext)
+    for x in g[2:]:
+        c.rect("GatPoly", x, n2_bottom - ext, x + gate, p_top + ext)
 
     # GATE PADS
-    # ISO lands below the NMOS row, the other gates in the middle band, each pad pulled
-    # left of its gate so the diffusion column on its right can pass
-    pad_shift = 0.15
-    y_shift = 0.20                      # clears the output column
-    iso_cy = 0.45
-    band_cy = 1.58
-    y_cy = 1.70
-    pads = [(g1, iso_cy, pad_shift), (g2, band_cy, pad_shift), (g3, band_cy, pad_shift), (g4, y_cy, y_shift)]
-    for x, y, shift in pads:
-        cx = x - shift
-        c.rect("GatPoly", cx - cont_poly, y - cont_poly, x + gate, y + cont + cont_poly)
-        c.contact(cx, y, cont)
+    # A lands left of its gate, ISO on a bridge that joins its two gates, n left of its gate
+    a_contact = template.pin_tracks(width)[0] - cont / 2
+    c.rect("GatPoly", a_contact - cont_poly, lower - cont_poly, g[0] + gate, lower + cont + cont_poly)
+    c.contact(a_contact, lower, cont)
+    iso_contact = d[2]
+    c.rect("GatPoly", g[1], lower - cont_poly, g[2] + gate, lower + cont + cont_poly)
+    c.contact(iso_contact, lower, cont)
+    n_contact = g[2] + gate + r["Gat_b"] + cont_poly
+    c.rect("GatPoly", n_contact - cont_poly, upper - cont_poly, g[3] + gate, upper + cont + cont_poly)
+    c.contact(n_contact, upper, cont)
 
     # DIFFUSION CONTACTS
-    n_lo, n_hi = n_bottom + cont_act + 0.0, n_top - cont_act - cont
-    c.contact(c0, n_hi, cont)
-    c.contact(c1, n_lo, cont)
-    for y in (n_lo, n_hi):
-        c.contact(c3, y, cont)
-    no_lo, no_hi = no_bottom + 0.09, no_top - 0.09 - cont
-    for y in (no_lo, no_hi):
-        c.contact(c3o, y, cont)
-        c.contact(c4, y, cont)
-    p_lo, p_hi = p_bottom + 0.09, p_top - 0.09 - cont
-    for x in (c0, c1, c2, c3):
-        for y in (p_lo, p_hi):
+    n1_contact = n1_bottom + cont_act
+    n2_contacts = (n2_bottom + cont_act, n2_bottom + cont_act + cont + r["Cnt_b"])
+    p1_contacts = (p1_bottom + 0.09, p1_bottom + 0.09 + cont + r["Cnt_b"])
+    p2_contacts = tuple(p2_bottom + cont_act + k * (cont + r["Cnt_b"]) for k in range(3))
+    for x in d[:3]:
+        c.contact(x, n1_contact, cont)
+    for x in d[3:]:
+        for y in n2_contacts:
             c.contact(x, y, cont)
-    po_ys = (po_bottom + 0.09, (po_bottom + p_top - cont) / 2, p_top - 0.09 - cont)
-    for y in po_ys:
-        c.contact(c4, y, cont)
+    for x in (d[0], d[2]):
+        for y in p1_contacts:
+            c.contact(x, y, cont)
+    for y in p2_contacts:
+        c.contact(d[4], y, cont)
 
     # RAILS AND TAPS
     rail = template.rail_half_width
@@ -97,36 +90,32 @@ def draw(layout, cell, template):
         c.contact(x - cont / 2, height - cont / 2, cont)
 
     # METAL1 SUPPLY STRAPS
-    c.pin("VSS", c1, 0, c1 + cont, n_lo + cont + endcap, labelled=False)
-    c.pin("VSS", c3o, 0, c3o + cont, no_hi + cont + endcap, labelled=False)
-    for x in (c1, c3):
-        c.pin("VDD", x, p_lo - endcap, x + cont, height, labelled=False)
+    c.pin("VSS", d[0], 0, d[0] + cont, n1_contact + cont + endcap, labelled=False)
+    c.pin("VSS", d[2], 0, d[2] + cont, n1_contact + cont + endcap, labelled=False)
+    c.pin("VSS", d[4], 0, d[4] + cont, n2_contacts[-1] + cont + endcap, labelled=False)
+    c.pin("VDD", d[2], p1_contacts[0] - endcap, d[2] + cont, height, labelled=False)
 
-    # ISOB
-    band_lo = band_cy - endcap
-    band_hi = band_cy + cont + endcap
-    c.rect("Metal1", c0, n_hi - endcap, c0 + cont, p_hi + cont + endcap)
-    c.rect("Metal1", c0, band_lo, g2 - pad_shift + cont + endcap, band_hi)
+    # N
+    n_wire_top = upper + cont
+    c.rect("Metal1", d[1], n1_contact - endcap, d[1] + cont, n_wire_top)
+    c.rect("Metal1", d[0], upper, d[0] + cont, p1_contacts[-1] + cont + endcap)
+    c.rect("Metal1", d[0], upper, n_contact + cont, n_wire_top)
+    c.rect("Metal1", n_contact, upper - endcap, n_contact + cont, n_wire_top + endcap)
 
-    # Y
-    y_lo = band_hi + 0.20
-    y_hi = y_lo + cont
-    c.rect("Metal1", c2, y_lo, c2 + cont, p_hi + cont + endcap)
-    c.rect("Metal1", c3, n_lo - endcap, c3 + cont, y_hi)
-    pad_x = g4 - y_shift
-    c.rect("Metal1", c2, y_lo, pad_x + cont + endcap, y_hi)
-    c.rect("Metal1", pad_x - endcap, y_cy - endcap, pad_x + cont + endcap, y_hi)
+    # X
+    x_top = p2_contacts[-1] + cont + endcap
+    c.rect("Metal1", d[3], n2_contacts[0] - endcap, d[3] + cont, lower + cont)
+    c.rect("Metal1", d[3], lower, d[4] + cont, lower + cont)
+    x_pin_bottom = n_wire_top + endcap + m1_space
+    c.pin("X", d[4], lower, d[4] + cont, x_top, labelled=False)
+    c.pin("X", d[4] - 0.13, x_pin_bottom, d[4] + cont + 0.12, x_top,
+          label_at=(d[4] + cont / 2, (x_pin_bottom + x_top) / 2))
 
     # PINS
-    a_x = g3 - pad_shift
-    c.pin("A", a_x - 0.06, rail + m1_space + 0.05, a_x + cont + endcap, band_hi,
-          label_at=(a_x + cont / 2, band_cy + cont / 2))
-    iso_x = g1 - pad_shift
-    c.pin("ISO", 0.30, iso_cy - endcap, iso_x + cont + endcap, iso_cy + cont + endcap,
-          label_at=(0.48, iso_cy + cont / 2))
-    x_lo = no_lo - endcap
-    c.pin("X", c4 - 0.02, x_lo, c4 + cont + 0.08, po_ys[-1] + cont + endcap,
-          label_at=(c4 + cont / 2, 1.80))
+    pad_low, pad_high = lower - endcap, lower + cont + endcap
+    c.pin("A", 0.20, pad_low, d[1] - m1_space, pad_high, label_at=(a_contact + cont / 2, lower + cont / 2))
+    c.pin("ISO", d[1] + cont + m1_space, pad_low, d[3] - m1_space, pad_high,
+          label_at=(iso_contact + cont / 2, lower + cont / 2))
 
     # IMPLANTS AND WELLS
     over = 0.07

@@ -7,16 +7,17 @@ a row template that reads its numbers from the kit's rule deck and cells.
 
 | cell | function | supplies | rows | state |
 | --- | --- | --- | --- | --- |
-| isoand_x1 | X = A & !ISO | VDD, VSS | 1 | drawn, DRC, abutment, LVS, extraction, LEF and logic pass |
+| isoand_x1 | X = A & !ISO | VDD, VSS | 1 (6 sites) | drawn, DRC, abutment, LVS, extraction, LEF and logic pass |
 | lsup_x1, lsdn_x1, lsupprot_x1 | level shifters | VDD, VDDH, VSS | 2 or 1 | not drawn yet |
 
 signoff/pending lists every item that is still open.
 
 ## Commands
 
-Both commands set up a fresh Debian machine of the project's kind themselves: they apt-get install what is
-missing (make, patch, rsync, git, python3-venv), make a virtual environment in .venv and pip install the project
-into it.
+The machine must already have make. Both commands then set up a fresh Debian machine of the project's kind: they
+apt-get install what is missing (patch, rsync, git, python3-venv), make a virtual environment in .venv and pip
+install the project into it. They also check that PDK_ROOT holds the kit folders that the writers read, and stop
+with one line naming the first folder that is missing.
 
 ```
 make          # build the views and sign off the library
@@ -24,8 +25,16 @@ make test     # run the test suites
 ```
 
 `make` builds the GDS (build/gds), the LEF (build/lef), the extracted netlists (build/extracted) and the Verilog
-models (build/verilog), then runs `signoff run signoff/iclevelshiftcells.toml`. `make views` copies the rebuilt LEF
-and Verilog over the committed lef/ and verilog/, which the sign-off holds equal to the build.
+models (build/verilog), then runs `signoff run signoff/iclevelshiftcells.toml`. The sign-off starts only when every
+view in build/ is newer than its sources, and a step that fails stops `make` before it. `make -j` gives the same
+result. The writers write a temporary file and rename it into place, so a failed step leaves no partial view.
+`make views` copies the rebuilt LEF and Verilog over the committed lef/ and verilog/, which the sign-off holds
+equal to the build.
+
+The LEF carries antenna figures measured on the layout, in the kit's form: ANTENNAGATEAREA on every input
+(W x L of the gates on its net, under ANTENNAMODEL OXIDE1 for thin and OXIDE2 for thick oxide) and ANTENNADIFFAREA
+on every output. The kit's technology LEF gives antenna ratios for OXIDE1 only. The LEF writer also stops on an
+input pin narrower than 0.33 um with less than 0.30 um of free Metal1 beside it (doc/row_template.rst).
 
 ## Tools
 
@@ -33,7 +42,8 @@ The project needs `signoff`, the sign-off command of this machine, and the EDA t
 Netgen, ngspice), as well as Icarus Verilog and the ihp-sg13g2 kit under PDK_ROOT (default /opt/pdk). These come
 with the machine and are not installed by the Makefile, which stops with the name of a missing tool. Only a
 sign-off whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed
-in signoff/pending.
+in signoff/pending, and `make` exits 0 on it as well. When ../shared/lock is there, `signoff run` also compares
+signoff/iclevelshiftcells.limits.toml with the locked copy in it (`make lock` copies the locked files in).
 
 Extraction is Magic's, through `signoff extract`, because the sign-off simulates that netlist. The klayout-pex
 package is not used.
@@ -44,7 +54,7 @@ package is not used.
 | --- | --- |
 | cells/CELL/ | schematic netlist (CELL.cdl) and layout code (CELL.py) |
 | cells/cells.toml | pins, levels, supplies, function and nearest kit cell of every cell |
-| iclevelshift/ | row template, drawing helpers, PCell library, GDS, LEF and Verilog writers |
+| iclevelshift/ | row template, drawing helpers, PCell library, GDS, LEF and Verilog writers, antenna and pin-access measurement |
 | lef/, verilog/ | generated views, committed |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest suites, tests/cases (own inputs), tests/fixtures, tests/faults |
