@@ -4,8 +4,8 @@ from decimal import Decimal
 import klayout.db as kdb
 
 from iclevelshift.kit import LAYERS
+from iclevelshift.shapes import METALS, layer_region, pin_regions
 
-METALS = ("Metal1", "Metal2")
 NEEDED = ("Activ", "Cont", "Metal1")   # GatPoly too for inputs, Via1 for pins on Metal2
 
 
@@ -27,24 +27,6 @@ class PinAntenna:
 
 # LAYOUT ACCESS
 
-def _layer_index(layout, layer_name):
-    return layout.find_layer(*LAYERS[layer_name])
-
-
-def _region(layout, cell, layer_name):
-    index = _layer_index(layout, layer_name)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index))
-
-
-def _labels(layout, cell, layer_name):
-    index = _layer_index(layout, layer_name)
-    if index is None:
-        return []
-    return [shape.text for shape in cell.shapes(index).each() if shape.is_text()]
-
-
 def _missing_layer(cell, layer_name):
     layer, datatype = LAYERS[layer_name]
     return AntennaError(f"{cell.name}: layer {layer_name} ({layer}/{datatype}) has no shapes; "
@@ -55,38 +37,13 @@ def _um(value, dbu):
     return f"{value * dbu:.3f}"
 
 
-# PIN LABELS
-
-def _pin_regions(layout, cell, wanted):
-    pins = {metal: _region(layout, cell, f"{metal}.pin").merged() for metal in METALS}
-    found = {}
-    for metal in METALS:
-        for label in _labels(layout, cell, f"{metal}.text"):
-            if wanted is not None and label.string not in wanted:
-                continue
-            touched = pins[metal].interacting(kdb.Texts([label]))
-            if touched.is_empty():
-                point = label.trans.disp
-                raise AntennaError(f"{cell.name}: pin {label.string}: label at "
-                                   f"{_um(point.x, layout.dbu)}, {_um(point.y, layout.dbu)} "
-                                   f"on {metal}.text touches no {metal}.pin shape")
-            by_metal = found.setdefault(label.string, {name: kdb.Region() for name in METALS})
-            by_metal[metal] += touched
-    if wanted is not None:
-        for pin in wanted:
-            if pin not in found:
-                raise AntennaError(f"{cell.name}: pin {pin} has no label on Metal1.text "
-                                   f"or Metal2.text")
-    return found
-
-
 # CONNECTIVITY
 
 class _Nets:
     def __init__(self, layout, cell, needed):
         used = ("Activ", "GatPoly", "ThickGateOx", "Cont", "Metal1", "Metal1.pin", "Via1",
                 "Metal2", "Metal2.pin")
-        region = {name: _region(layout, cell, name) for name in used}
+        region = {name: layer_region(layout, cell, name) for name in used}
         for name in needed:
             if region[name].is_empty():
                 raise _missing_layer(cell, name)
@@ -145,7 +102,7 @@ def pin_antennas(layout, cell, directions=None):
     # An input must reach a gate and an output a diffusion. Without directions every labelled pin
     # is measured and nothing is checked.
     wanted = None if directions is None else list(directions)
-    regions = _pin_regions(layout, cell, wanted)
+    regions = pin_regions(layout, cell, wanted, AntennaError)
     needed = list(NEEDED)
     if "input" in (directions or {}).values():
         needed.append("GatPoly")

@@ -7,11 +7,12 @@ import klayout.db as kdb
 
 from iclevelshift import antenna, cells, pins
 from iclevelshift.cells import CELLS_TOML
-from iclevelshift.kit import LAYERS
+from iclevelshift.files import write_text
+from iclevelshift.kit import KitError
+from iclevelshift.shapes import METALS, layer_region, pin_regions
 from iclevelshift.template import read_site
 
 GRID_NM = 5
-METALS = ("Metal1", "Metal2")
 
 DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 SUPPLY_USES = {"power": "POWER", "ground": "GROUND"}
@@ -64,20 +65,6 @@ def read_top_cell(gds_path, name):
         if cell.name == name:
             return layout, cell
     raise LefError(f"{gds_path} has no top cell {name}")
-
-
-def layer_region(layout, cell, layer_name):
-    index = layout.find_layer(*LAYERS[layer_name])
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def layer_labels(layout, cell, layer_name):
-    index = layout.find_layer(*LAYERS[layer_name])
-    if index is None:
-        return []
-    return [shape.text for shape in cell.shapes(index).each() if shape.is_text()]
 
 
 def to_nm(value, dbu):
@@ -138,27 +125,8 @@ def cell_size(name, layout, cell, rows):
 
 
 def port_shapes(name, layout, cell, ports):
-    pins = {metal: layer_region(layout, cell, f"{metal}.pin") for metal in METALS}
-    labels = {metal: layer_labels(layout, cell, f"{metal}.text") for metal in METALS}
-
-    shapes = {}
-    for port in ports:
-        shapes[port] = {metal: kdb.Region() for metal in METALS}
-        found = False
-        for metal in METALS:
-            for label in labels[metal]:
-                if label.string != port:
-                    continue
-                found = True
-                touched = pins[metal].interacting(kdb.Texts([label]))
-                if touched.is_empty():
-                    point = label.trans.disp
-                    raise LefError(f"{name}: label {port} at {point.x * layout.dbu:.3f}, "
-                                   f"{point.y * layout.dbu:.3f} on {metal}.text "
-                                   f"touches no {metal}.pin shape")
-                shapes[port][metal] += touched
-        if not found:
-            raise LefError(f"{name}: port {port} has no label on Metal1.text or Metal2.text")
+    found = pin_regions(layout, cell, ports, LefError)
+    shapes = {port: found[port] for port in ports}
 
     # shorted labels
     for metal in METALS:
@@ -167,9 +135,7 @@ def port_shapes(name, layout, cell, ports):
                 if not (shapes[first][metal] & shapes[second][metal]).is_empty():
                     raise LefError(f"{name}: labels {first} and {second} "
                                    f"sit on the same {metal}.pin shape")
-
-    return {port: {metal: region.merged() for metal, region in by_metal.items()}
-            for port, by_metal in shapes.items()}
+    return shapes
 
 
 def obstructions(layout, cell, shapes):
@@ -223,7 +189,10 @@ def antenna_lines(direction, figures, metals):
 
 def build_lef(name, gds_dir, cells_path=CELLS_TOML):
     cell_entry = load_cell(name, cells_path)
-    kinds = port_kinds(name, cell_entry)
+    try:
+        kinds = port_kinds(name, cell_entry)
+    except LefError as error:
+        raise LefError(f"{cells.shown_path(cells_path)}: {error}") from None
     ports = list(cell_entry["ports"])
 
     layout, cell = read_top_cell(Path(gds_dir) / f"{name}.gds", name)
@@ -290,16 +259,6 @@ def build_lef(name, gds_dir, cells_path=CELLS_TOML):
 
 
 def write_lefs(names, gds_dir, out_dir, cells_path=CELLS_TOML):
-    from iclevelshift.files import write_text
-
-    # port_kinds names only the cell, so its table errors get the file here
-    for name in names:
-        entry = load_cell(name, cells_path)
-        try:
-            port_kinds(name, entry)
-        except LefError as error:
-            raise LefError(f"{cells.shown_path(cells_path)}: {error}") from None
-
     texts = {name: build_lef(name, gds_dir, cells_path) for name in names}
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -312,8 +271,6 @@ def write_lefs(names, gds_dir, out_dir, cells_path=CELLS_TOML):
 
 
 def main(argv=None):
-    from iclevelshift.kit import KitError
-
     parser = argparse.ArgumentParser(prog="python -m iclevelshift.lef",
                                      description="Write LEF abstracts from cell GDS files.")
     parser.add_argument("cells", nargs="+", metavar="CELL")

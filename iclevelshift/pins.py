@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from .kit import LAYERS
+from .shapes import layer_region, pin_regions
 
 PIN_WIDTH = 0.33                # um, an on-track Via1 with room to shift
 FREE_BESIDE = 0.30              # um of free Metal1 beside a narrower pin
@@ -24,25 +24,11 @@ class Access:
         return self.width >= PIN_WIDTH - 1e-9 or self.free >= FREE_BESIDE - 1e-9
 
 
-def _region(layout, cell, name):
-    index = layout.find_layer(*LAYERS[name])
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def _labelled(layout, cell, pin):
-    index = layout.find_layer(*LAYERS["Metal1.text"])
-    pins = _region(layout, cell, "Metal1.pin")
-    if index is None or pins.is_empty():
-        raise PinError(f"{cell.name}: no Metal1 pin shapes or labels")
-    texts = [shape.text for shape in cell.shapes(index).each() if shape.is_text() and shape.text.string == pin]
-    if not texts:
-        raise PinError(f"{cell.name}: no Metal1 label {pin}")
-    touched = pins.interacting(db.Texts(texts))
-    if touched.is_empty():
-        raise PinError(f"{cell.name}: label {pin} touches no Metal1 pin shape")
-    return touched
+def _metal1_pin(layout, cell, pin):
+    shapes = pin_regions(layout, cell, [pin], PinError)[pin]["Metal1"]
+    if shapes.is_empty():
+        raise PinError(f"{cell.name}: pin {pin} has no Metal1 pin shape")
+    return shapes
 
 
 def _clearance(box, others, outline, left):
@@ -61,11 +47,11 @@ def _clearance(box, others, outline, left):
 
 
 def pin_access(layout, cell, pin):
-    outline = _region(layout, cell, "prBoundary").bbox()
+    outline = layer_region(layout, cell, "prBoundary").bbox()
     if outline.empty():
         raise PinError(f"{cell.name}: no prBoundary")
-    shapes = _labelled(layout, cell, pin)
-    metal = (_region(layout, cell, "Metal1") + _region(layout, cell, "Metal1.pin")).merged()
+    shapes = _metal1_pin(layout, cell, pin)
+    metal = (layer_region(layout, cell, "Metal1") + layer_region(layout, cell, "Metal1.pin")).merged()
     others = metal.not_interacting(shapes).decompose_convex_to_region()
     height = round(LANDING_HEIGHT / layout.dbu)
 

@@ -272,7 +272,7 @@ def test_missing_label_fails(tmp_path):
     input_bar(drawing)
     drawing.gate(1.0, 0.8)
     with pytest.raises(antenna.AntennaError,
-                       match="cell: pin B has no label on Metal1.text or Metal2.text"):
+                       match="cell: port B has no label on Metal1.text or Metal2.text"):
         antenna.pin_antennas(*drawing.layout(tmp_path), {"A": "input", "B": "input"})
 
 
@@ -281,7 +281,7 @@ def test_label_on_no_pin_fails(tmp_path):
     input_bar(drawing)
     drawing.gate(1.0, 0.8)
     drawing.labels.append(("Metal1.text", "B", 3.0, 2.0))
-    with pytest.raises(antenna.AntennaError, match="cell: pin B: label at 3.000, 2.000 on "
+    with pytest.raises(antenna.AntennaError, match="cell: label B at 3.000, 2.000 on "
                                                    "Metal1.text touches no Metal1.pin shape"):
         antenna.pin_antennas(*drawing.layout(tmp_path), {"A": "input", "B": "input"})
 

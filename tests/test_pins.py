@@ -77,13 +77,13 @@ def test_metal_beside_but_off_the_pin_height_is_free():
 
 def test_missing_label_fails():
     layout, cell = cell_with((1.0, 1.0, 1.4, 1.26))
-    with pytest.raises(PinError, match="no Metal1 label B"):
+    with pytest.raises(PinError, match="port B has no label"):
         pin_access(layout, cell, "B")
 
 
 def test_label_off_the_pin_fails():
     layout, cell = cell_with((1.0, 1.0, 1.4, 1.26), label=(2.0, 2.0))
-    with pytest.raises(PinError, match="touches no Metal1 pin"):
+    with pytest.raises(PinError, match="label A at 2.000, 2.000 on Metal1.text touches no Metal1.pin shape"):
         pin_access(layout, cell, "A")
 
 
@@ -98,3 +98,12 @@ def test_pin_too_short_for_a_via_fails():
 def test_isoand_x1_inputs_are_reachable():
     layout, cell = build("isoand_x1", load_template())
     assert pin_access_violations(layout, cell, ["A", "ISO"]) == []
+
+
+def test_pin_on_metal2_only_is_not_judged_here():
+    layout, cell = cell_with((1.0, 1.0, 1.4, 1.26), label=(0.1, 0.1))
+    for name in ("Metal2", "Metal2.pin"):
+        cell.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(2.0, 1.0, 2.4, 1.26))
+    cell.shapes(layout.layer(*LAYERS["Metal2.text"])).insert(db.DText("B", db.DTrans(2.2, 1.1)))
+    with pytest.raises(PinError, match="pin B has no Metal1 pin shape"):
+        pin_access(layout, cell, "B")
