@@ -1,7 +1,8 @@
-CELLS      := isoand_x1 lsup_x1 lsdn_x1
+CELLS      := isoand_x1 lsup_x1 lsupprot_x1 lsdn_x1
 CORNERS    := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C fast_1p32V_3p60V_m40C
 TYPICAL    := typ_1p20V_3p30V_25C
 JOBS       ?= $(shell nproc)
+STRESS_JOBS ?= 2
 CHARACTERISE ?= $(PYTHON) -m iclevelshift.characterise
 STRESSCHECK ?= $(PYTHON) -m iclevelshift.stress
 CONFIG     := signoff/iclevelshiftcells.toml
@@ -100,13 +101,14 @@ $(BUILD)/verilog/%.v: $(SOURCES) $(BUILD)/lib/iclevelshiftcells_$(TYPICAL).lib |
 
 # DATASHEETS
 # The stress runs here are the stress checker's own, outside signoff, so that the datasheets can be built
-# and compared before the sign-off starts.
+# and compared before the sign-off starts. Each takes STRESS_JOBS workers, because most of its time is a
+# serial search, and make -j runs several side by side.
 stress: $(STRESS)
 
 $(BUILD)/stress/%/stress.txt: $$(BUILD)/extracted/$$(notdir $$*).spice $(CHAR_SRC) iclevelshift/stress.py \
                                iclevelshift/threshold.py | setup
 	mkdir -p $(@D)
-	$(STRESSCHECK) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --jobs $(JOBS) \
+	$(STRESSCHECK) $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --jobs $(STRESS_JOBS) \
 	  --out-dir $(BUILD)/stress > $@.partial
 	mv $@.partial $@
 

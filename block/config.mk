@@ -9,7 +9,7 @@ export VERILOG_FILES = $(PROJECT_DIR)/block/levelblock.v
 export SDC_FILE = $(PROJECT_DIR)/block/levelblock.sdc
 
 # ROW CELLS OF THIS LIBRARY
-ROW_CELLS = isoand_x1 lsup_x1 lsdn_x1
+ROW_CELLS = isoand_x1 lsup_x1 lsupprot_x1 lsdn_x1
 export ADDITIONAL_LEFS = $(foreach cell,$(ROW_CELLS),$(PROJECT_DIR)/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(ROW_CELLS),$(PROJECT_DIR)/build/gds/$(cell).gds)
 export ADDITIONAL_TYP_LIBS = $(PROJECT_DIR)/lib/iclevelshiftcells_typ_1p20V_3p30V_25C.lib

@@ -19,7 +19,7 @@ module levelblock (
   sg13g2_dfrbpq_1 r_up0 (.CLK(clk), .RESET_B(rst_n), .D(din[0]), .Q(q_up[0]));
   sg13g2_dfrbpq_1 r_up1 (.CLK(clk), .RESET_B(rst_n), .D(din[1]), .Q(q_up[1]));
   lsup_x1 u_up0 (.A(q_up[0]), .X(out_h[0]));
-  lsup_x1 u_up1 (.A(q_up[1]), .X(out_h[1]));
+  lsupprot_x1 u_up1 (.A(q_up[1]), .X(out_h[1]));
 
   // DOWN-SHIFTED INPUT
   lsdn_x1 u_dn (.A(in_h), .X(dn));

@@ -25,7 +25,7 @@ lsupprot_x1, lsup_x4, lsupclk_x2, lsupen_x1) therefore also gets a function benc
 pairs, each at the process and temperature of all three corners, and its legs are sized so that the latch flips
 with margin at both (case C2). We expected the first pair to be the hard one, because the latch PMOS has about
 three times the holding current of the slow corner against the same weak pull-down. The lsup_x1 runs
-(tests/test_lsup_x1_skew.py) showed the opposite. Its latch PMOS gates swing only down to VDD + |Vtp| of the
+(tests/test_skew.py) showed the opposite. Its latch PMOS gates swing only down to VDD + |Vtp| of the
 PMOS protection device, whose body sits on VDDH, so at VDD 1.32 V with VDDH 3.0 V they keep less than a threshold
 of overdrive and the latch does not flip at the typical and fast processes (doc/lsup_x1.rst).
 

@@ -31,7 +31,7 @@ added, and signoff's routed check judges its DRC and LVS.
    * - out_h[1:0]
      - output
      - VDDH
-     - registers r_up0 and r_up1 through lsup_x1
+     - registers r_up0 through lsup_x1 and r_up1 through lsupprot_x1
    * - dout
      - output
      - VDD
@@ -45,8 +45,7 @@ added, and signoff's routed check judges its DRC and LVS.
      - supply
      - Metal4 pin at the top edge of the die
 
-block/ports.toml gives the same levels to the level check. lsupprot_x1 is not in the block because it is not drawn
-yet (doc/design_review.rst, D18). Both up-shifted outputs therefore use lsup_x1.
+block/ports.toml gives the same levels to the level check.
 
 Floorplan and VDDH column
 -------------------------
@@ -54,7 +53,8 @@ Floorplan and VDDH column
 The die is 120.96 um x 113.40 um with a core of 80.64 um x 68.04 um (18 rows of CoreSite) inside the kit's
 TopMetal1 and TopMetal2 ring. VDD and VSS follow the platform's own grid. block/floorplan.tcl places every cell
 with a VDDH pin before global placement, R0 and locked, one above the other on row pairs whose middle rail is
-VDD, at x = 58.56 um.
+VDD, each at the x that puts its own Metal2 VDDH track on x = 64.32 um. lsup_x1 and lsupprot_x1 both have their
+track 5.76 um from their left edge, so both sit at x = 58.56 um.
 Global and detailed placement then see them as fixed blocks, so the multi-height cells never go through OpenROAD's
 optimizing detailed placement.
 
@@ -94,9 +94,9 @@ run takes about 2 minutes.
    * - check
      - result
    * - signoff routed: uses
-     - isoand_x1, lsup_x1 and lsdn_x1 as now drawn
+     - isoand_x1, lsup_x1, lsupprot_x1 and lsdn_x1 as now drawn
    * - signoff routed: LVS
-     - 1034 devices match
+     - 1036 devices match
    * - signoff routed: DRC (KLayout, the kit's deck)
      - no violation
    * - level check
@@ -119,17 +119,17 @@ so every corner uses the same wire parasitics. The clock period is 40 ns, with 2
      - setup slack (ns)
      - hold slack (ns)
    * - typ_1p20V_3p30V_25C
-     - 23.636
-     - 0.366
+     - 22.557
+     - 0.367
    * - slow_1p08V_3p00V_125C
-     - 20.086
-     - 0.593
+     - 20.130
+     - 0.595
    * - fast_1p32V_3p60V_m40C
-     - 28.216
-     - 0.244
+     - 27.374
+     - 0.245
 
-The worst setup path at the typical corner is r_up1 through u_up1 to out_h[1]. As a hand calculation, 40 ns less the
-8 ns output delay, 0.157 ns of clock network, 0.181 ns of clock to Q and the 8.02 ns fall of lsup_x1 gives
-23.64 ns, the slack that sta prints. lsup_x1's rise is about 1 ns faster than its fall in our typical Liberty, so a
-swapped edge would show as a slack near 24.6 ns. The up-shifter sets the block's clock: its delay is most of the
-path, as doc/lsup_x1.rst explains.
+The worst setup path at the typical corner is r_up1 through u_up1 (lsupprot_x1) to out_h[1]. As a hand
+calculation, 40 ns less the 8 ns output delay, 0.158 ns of clock network, 0.189 ns of clock to Q, the 9.095 ns rise
+of lsupprot_x1 into the port and 1 ps of wire gives 22.557 ns, the slack that sta prints. lsupprot_x1's fall is
+about half its rise in our typical Liberty, so a swapped edge would show as a slack near 27 ns. The up-shifters set
+the block's clock: their delay is most of the path, as doc/lsup_x1.rst and doc/lsupprot_x1.rst explain.

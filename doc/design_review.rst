@@ -215,7 +215,7 @@ schematic and the extracted netlist while sizing it, and by the checks named.
      - high
      - None yet. The pair stays a listed miss, and the pending row case:C2 says so. The plan expected the other
        pair to be the hard one (doc/benches.rst).
-     - tests/test_lsup_x1_skew.py, two strict xfail cases.
+     - tests/test_skew.py, two strict xfail cases.
    * - D10
      - The island keeps 1.80 um from the inverter's VDD NWell and 2.10 um from the right edge, so lsup_x1 is
        21 sites (76.2 um2) against the 55 um2 to beat.
@@ -257,6 +257,20 @@ The checker follows the plan. The cases below came up while it was run on the tw
      - None in this topology, as no rail can protect with VDD off (R2). The row stays in signoff/pending with its
        figure.
      - ``signoff run`` spec, row lsup_x1_seq_stress (doc/stress.rst).
+   * - D31
+     - The operating points of the bound check ran at ngspice's default reltol of 1e-3. At the fast corner
+       (-40 C) a latch node held only by leakage then stops some 0.2 V short of the level that tighter
+       tolerances converge to (lsup_x1's u1 with A high: 1.92 V against 2.16 V), and the bound error read 0.073
+       V. Converged, it is 0.30 V for lsup_x1 and 0.29 V for lsupprot_x1, past the 0.25 V limit. The node sits
+       0.24 V below its first-order bound, but the extension S x log10(Icrit / Ihold) adds 0.54 V at -40 C,
+       where the holders' off current is a few fA.
+     - high
+     - The bound check now runs its operating points at reltol 1e-6 and abstol 1e-15. The extension is kept as
+       the plan defines it, so both fast-corner rows stand in signoff/pending with their figures. Typ and slow
+       are unchanged.
+     - tests/test_stress.py reads u1 at the cold corner against a run at reltol 1e-8, and against the default
+       tolerance, which misses it by more than 0.1 V. ``signoff run`` spec, rows lsup_x1_bound_error and
+       lsupprot_x1_bound_error.
 
 lsdn_x1
 -------
@@ -325,13 +339,11 @@ positive up-shifter in this kit, without drawing or simulating it.
        with the body 1.2 V below the source such a device has little drive left. The first stage alone is
        lsup_x1.
      - high
-     - None yet. lsupprot_x1 waits for a plan change: either a second stage that works within the twin well, or
-       the cell dropped from the library. One candidate, not drawn or simulated: a second stage of the other
+     - The report's second stage is not drawn. One candidate was named here: a second stage of the other
        polarity (thick PMOS inputs at VDDH gated from the first stage's high-side nodes, a thin NMOS latch at VSS,
-       and VDD-gated protection on both sides), driving the stacked output from both of its sides. It is not the
-       report's converter, so it needs its own review before it is drawn. Its rows and the wrong-net fault stay
-       in signoff/pending.
-     - This reading only.
+       and VDD-gated protection on both sides). It is not the report's converter, so it got its own review, D24
+       to D29, which changed its low side.
+     - This reading, then D24 to D29.
 
 levelblock against the plan
 ---------------------------
@@ -374,7 +386,94 @@ We placed and routed the central block (doc/block.rst) and read the places where
      - None yet. The routed netlist carries no supply connections, so the block cannot show such a tie.
      - tests/test_levelcheck.py, a strict expected failure.
    * - D23
-     - lsupprot_x1 is missing from the block because it is not drawn (D18).
+     - lsupprot_x1 was missing from the block while it was not drawn (D18).
      - medium
-     - The block routes both up-shifted outputs through lsup_x1. lsupprot_x1 joins the block when it is drawn.
-     - signoff/pending, row block:central.
+     - out_h[1] now goes through lsupprot_x1, out_h[0] through lsup_x1.
+     - signoff routed, `make level-check`.
+
+lsupprot_x1's second stage, a change to the plan
+-------------------------------------------------
+
+D18 left lsupprot_x1 waiting for a second stage that fits the twin well. We take the candidate it named, thick
+PMOS inputs on VDDH gated from the first stage's latch nodes, and change how its low side is driven. The cell
+(doc/lsupprot_x1.rst) keeps lsup_x1's first stage and stacked output. Its second stage is:
+
+- MPS1 and MPS2, thick PMOS sourced at VDDH with their gates on u2 and u1, which swing only between VDD +
+  \|Vtp\| and VDDH, so they see no more than VDDH - VDD - \|Vtp\| from gate to source,
+- MPP3 and MPP4, VDD-gated PMOS protection below them, which hold e1 and e2 above VDD + \|Vtp\|,
+- MNP3 and MNP4, VDD-gated NMOS protection from the full-swing nodes m1 and m2 down into d1 and d2, the drains of
+  the first stage's thin pull-downs, which the two stages share.
+
+The output pull-up MPO is gated from e1 instead of u1. The second stage is driven from both sides, by the first
+stage on top and by the input below, so it needs no cross-coupled pair of its own. This departs from the plan's
+"two cross-coupled stages", and D25 gives the reason. We worked the cases below by simulation of schematic
+netlists of each variant, at the three corners and the two skewed supply pairs, with a 0.1 ns input ramp into 10
+fF over 120 ns. Those study netlists are not committed. The drawn cell's figures come from its extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - D24
+     - The D18 candidate with a cross-coupled thin NMOS pair as the second stage's only pull-down does not work.
+       The pair's gates reach at most VDD - Vtn,hv, about 0.6 V to 0.8 V in DC. At 0.5 um / 0.13 um the pair
+       holds against MPS and the stage never flips (13 uA from VDDH at typ). At 0.15 um / 1.0 um it flips,
+       but e1 then falls through the weak pair and X rises 22 ns to 52 ns after A at typ and slow.
+     - high
+     - The low side of the second stage is pulled down by the input's own thin pull-downs through MNP3 and MNP4.
+       X then rises 6.2 ns after A at typ and falls 1.2 ns after it, against lsup_x1's 6.9 ns and 7.9 ns.
+     - Schematic study runs as above. The drawn cell: its Liberty at three corners, doc/lsupprot_x1.rst.
+   * - D25
+     - The plan asks for a cross-coupled second stage. With a thin NMOS pair (0.15 um / 1.0 um) cross-coupled on
+       d1 and d2 beside the driven pull-downs, the delays do not change and the VDDH leakage with A high rises
+       from 7.2 nA to 8.3 nA at typ.
+     - medium
+     - The pair is left out. The second stage holds each state through its driven sides, and the first stage's
+       latch keeps MPS1 and MPS2 decided.
+     - Schematic study runs as above.
+   * - D26
+     - MPS1 and MPS2 put thick gates on the latch nodes. A full-swing node on those gates would reach VDDH from
+       gate to source.
+     - high
+     - Their gates take u1 and u2, which the PMOS protection keeps above VDD + \|Vtp\|, never l or r.
+     - stress_lsupprot_x1 at all corners (lsupprot_x1_stress), and the bound check of u1, u2, e1 and e2
+       (lsupprot_x1_bound_error).
+   * - D27
+     - At VDD 1.32 V with VDDH 3.0 V the first stage misses as lsup_x1's does (C2). u2 then stays low, so MPS1
+       stays on against the pull-down of e1 and VDDH draws static current.
+     - high
+     - None yet. The second stage cannot help the first to flip. A variant with its own thin pull-downs for the
+       second stage, in place of the shared d1 and d2, switched at ff (20.6 ns) but still drew 2.1 uA at tt, so
+       we kept the shared pull-downs and their two fewer devices.
+     - tests/test_skew.py, strict expected failures with their figures.
+   * - D28
+     - The wrong-net fault ties one protection gate to VDDH. d1 and d2 are now shared by two protection devices
+       each, so a fault on either lifts the thin pull-down's drain.
+     - low
+     - The fault ties MNP4's gate to VDDH, cut off its poly line and taken up to the VDDH branch. With A high,
+       d2 then rises to about VDDH - Vtn and MN2 sees it from gate to drain (2.43 V at typ, stress headroom
+       -0.78 V, in a run of the patched copy with ``--corner``).
+     - signoff faults check, protection_gate_wrong_net must fail spec:lsupprot_x1_stress.
+   * - D29
+     - The block's Metal4 stripe needs the VDDH tracks of all VDDH cells in one column, and floorplan.tcl placed
+       every VDDH cell at one x. A cell whose track sits at another offset from its left edge would break it.
+       lsupprot_x1's track happens to sit 5.76 um from its edge, as lsup_x1's does.
+     - low
+     - block/floorplan.tcl places each VDDH cell so that its own Metal2 VDDH track lands on x = 64.32 um, and
+       stops on a track off the site grid.
+     - `make block`: vddh.tcl stops when the tracks are not in one column. signoff routed.
+   * - D30
+     - signoff's arcs check fails lsupprot_x1's energy at fast, 10 ps and 1 fF: 2088 fJ against the Liberty's
+       1450 fJ. Its decks run at reltol 1e-3, where the operating point with A high leaves e1, held only by
+       leakage, at 1.946 V. Tighter tolerances (reltol 1e-5, either solver) converge to 2.157 V. From the lower
+       e1, MPO starts more strongly on and the fall draws 1521 fJ in place of 889 fJ.
+     - medium
+     - None in the cell: the Liberty is characterised from the converged operating point. The fall energy does
+       depend on how far e1 has drifted during a long hold, which doc/lsupprot_x1.rst states.
+     - signoff/pending, a tool: row for the item. tests/test_energy.py runs both edges from a converged operating
+       point and agrees with the Liberty within 0.3 %.

@@ -124,7 +124,7 @@ rest longer than the latch needs to settle. An edge that follows the opposite on
 Supply pairs
 ------------
 
-tests/test_lsup_x1_skew.py runs lsup_x1 at the two skewed supply pairs of case C2 on the extracted netlist. At VDD
+tests/test_skew.py runs lsup_x1 at the two skewed supply pairs of case C2 on the extracted netlist. At VDD
 1.08 V with VDDH 3.6 V it switches at every process (rise 2.1 ns to 3.3 ns, fall 3.0 ns to 7.1 ns). At VDD 1.32 V
 with VDDH 3.0 V it does not switch at the typical and fast processes: u1 falls only to about 2.4 V, the latch PMOS
 on the other side stays below threshold, and 3.8 uA to 9.7 uA flow from VDDH. At the slow process it switches in

@@ -2,7 +2,7 @@ Stress checker
 ==============
 
 ``python -m iclevelshift.stress CELL`` holds every device of a cell to the gate rating of its type. signoff runs it
-as a bench command at each corner (stress_isoand_x1, stress_lsup_x1) on the netlist and header it hands over;
+as a bench command at each corner (stress_isoand_x1, stress_lsup_x1, stress_lsupprot_x1, stress_lsdn_x1) on the netlist and header it hands over;
 with ``--corner`` it runs on build/extracted outside signoff. It reads the device list, with model, W, L and
 terminals, from the cell's subcircuit, and a line it cannot read, a device type without a rating or a thick
 device drawn shorter than its rated length stops it.
@@ -57,12 +57,33 @@ hold the node are off, the checker takes the node's DC voltage (gmin 1e-15 S) an
   device's sweeps and Ihold the off current of the holding devices at their bias in the cell.
 
 bound_error_v is the largest distance from the extended bound, bound_first_order_error_v from the first-order one.
+The operating points run at reltol 1e-6 and abstol 1e-15, because at ngspice's default reltol of 1e-3 a node held
+by a few fA stops up to 0.2 V short of its converged level at the cold corner (D31 of doc/design_review.rst).
 iclevelshift/threshold.py does the sweeps, tests/test_threshold.py checks them.
 
 Note that the constant-current threshold of a 10 um x 0.45 um sg13_hv_nmos is 0.6175 V at the typical corner and
 27 C, below the process specification's window of 0.63 V to 0.77 V. The specification defines its threshold by the
 tangent at the steepest point, which gives 0.7008 V. The window test of the NMOS by our criterion is a listed miss
 in tests/test_threshold.py.
+
+Highest VDDH
+------------
+
+For a cell with VDDH the checker also prints vddh_max_v, the highest VDDH at which every device stays within its
+rating with VDD up, to first order. Each net is given a range: a rail its level, a VDD-level input or a net on thin
+devices only 0 V to VDD, a protected node 0 V to its NMOS bound or its PMOS bound to VDDH, and any other net 0 V
+to VDDH. A device's worst \|Vgs\|, \|Vgd\| and \|Vgb\| is the widest gap between the ranges of its terminals.
+VDDH,max is found by bisection to 1 mV between VDD and VDD + 6.6 V, with the PMOS bounds solved again at each
+step from the thresholds of the protection devices at their body bias. Where VDDH is too low for a PMOS protection
+device to conduct, its node is held at VDDH. A cell that is past a rating even with VDDH at VDD stops the checker. The binding device and pair are printed, and
+the operating transients are run again at that VDDH, so that the simulated worst stress stands beside the
+first-order one.
+
+In lsup_x1 and lsupprot_x1 the binding devices are the VDD-gated thick devices, which see VDDH - VDD from gate to
+body or drain, so vddh_max_v is 3.3 V + VDD. The report's own figure, \|VBB\| = Vmax - VDD + Vtn + \|Vtp\|
+(On the Design of a Negative Voltage Conversion Circuit, Section II), carries the thresholds of its diode-connected
+interstage, which these cells do not have. The latch and output PMOS, gated from nodes held above VDD + \|Vtp\|,
+bind only about one threshold higher.
 
 Run of this commit
 ------------------
@@ -86,14 +107,28 @@ each row binds.
      - -0.00019 V (typical corner)
      - 0 V or more
    * - lsup_x1_bound_error
-     - 0.161 V
+     - 0.300 V (fast corner)
      - 0.25 V at most
    * - lsup_x1_vdd_off
      - 0.79 nA
      - 100 nA at most
+   * - lsupprot_x1_stress
+     - 0.228 V (fast corner)
+     - 0 V or more
+   * - lsupprot_x1_seq_stress
+     - -0.00020 V (typical corner)
+     - 0 V or more
+   * - lsupprot_x1_bound_error
+     - 0.291 V (fast corner)
+     - 0.25 V at most
+   * - lsupprot_x1_vdd_off
+     - 1.25 nA
+     - 100 nA at most
 
 At the typical corner, protected nodes of lsup_x1 sit within 0.14 V of their extended bounds but up to 0.46 V from
-their first-order ones.
+their first-order ones. At the fast corner they sit 0.24 V below the first-order bound and 0.30 V above the
+extended one, so both up-shifters miss lsup_x1_bound_error and lsupprot_x1_bound_error there (D31 of
+doc/design_review.rst).
 
 lsup_x1 misses its sequencing row at the typical corner. With VDD at 0 V the protection devices MPP1 and MNP2 have
 their gates at 0 V while l and r sit at VDDH, 0.19 mV above 3.3 V. No rail can protect there, so the row stays in

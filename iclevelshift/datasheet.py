@@ -27,6 +27,8 @@ STRESS_PAIRS = ("gs", "gd", "gb")
 BOUND = re.compile(r"^protected node (\S+) in (\S+): (-?[\d.]+) V, first-order bound (-?[\d.]+) V, "
                    r"extended bound (-?[\d.]+) V$")
 FIGURE = re.compile(r"^(\w+) = (-?[\d.eE+-]+)$")
+BINDING = re.compile(r"^vddh_max binding device: (\S+) (gs|gd|gb) (-?[\d.]+) V to first order$")
+SIMULATED = re.compile(r"^worst device at vddh_max: (\S+) (gs|gd|gb) (-?[\d.]+) V in (\S+)$")
 
 
 class DatasheetError(RuntimeError):
@@ -100,6 +102,13 @@ def read_stress(folder):
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
+        for key, pattern, prefix in (("vddh_max_binding", BINDING, "vddh_max binding device:"),
+                                     ("vddh_max_worst", SIMULATED, "worst device at vddh_max:")):
+            if line.startswith(prefix):
+                match = pattern.match(line)
+                if not match:
+                    raise DatasheetError(f"{shown_path(text_path)}: cannot read {line!r}")
+                figures[key] = match.groups()
         if line.startswith("protected node"):
             match = BOUND.match(line)
             if not match:
@@ -353,6 +362,28 @@ def datasheet(name, cells_path, config, build, kit):
         lines += ["Protected nodes against their bounds (doc/stress.rst):", ""]
         lines += table(("corner", "node", "state", "DC level (V)", "first-order bound (V)", "extended bound (V)"),
                        bound_rows) + [""]
+
+    # HIGHEST VDDH
+    if "VDDH" in supplies:
+        limits = []
+        for corner in corners:
+            rows, figures, _ = stress[corner["name"]]
+            where = f"build/stress/{corner['name']}/{name}/stress.txt"
+            needed = ("vddh_max_v", "vddh_max_binding", "vddh_max_simulated_worst_v", "vddh_max_worst")
+            missing = [key for key in needed if key not in figures]
+            if missing:
+                raise DatasheetError(f"{where}: no {', '.join(missing)}")
+            models = {row["device"]: row["model"] for row in rows}
+            device, pair, first = figures["vddh_max_binding"]
+            worst_device, worst_pair, _, _ = figures["vddh_max_worst"]
+            if device not in models or worst_device not in models:
+                raise DatasheetError(f"{where}: a vddh_max device is not in stress_devices.csv")
+            limits.append((corner["name"], number(figures["vddh_max_v"], 3), f"{models[device]} {pair}",
+                           number(figures["vddh_max_simulated_worst_v"], 4), f"{models[worst_device]} {worst_pair}"))
+        lines += ["Highest VDDH with VDD up, to first order from the thresholds of the protection devices, and the "
+                  "worst stress of the operating runs simulated at that VDDH (doc/stress.rst):", ""]
+        lines += table(("corner", "VDDH max (V)", "binding device", "simulated worst there (V)", "worst device"),
+                       limits) + [""]
 
     # TEMPLATE
     lines += template_lines(name, our_size[0])

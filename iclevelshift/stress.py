@@ -345,12 +345,17 @@ def protected_nodes(devices, ports, high="vddh"):
     return found
 
 
+# Leakage-held nodes converge only at tight tolerances. At ngspice's default reltol of 1e-3 the operating point
+# of a latch node stops up to 0.2 V short at the cold corner.
+OPERATING_POINT_OPTIONS = ".option gmin=1e-15 reltol=1e-6 abstol=1e-15"
+
+
 def operating_point_deck(cell, header, netlist, volts, state, nets, ports):
     lines = [
         f"* {cell.name} operating point, {characterise.state_text(state)}",
         header,
         f'.include "{netlist}"',
-        ".option gmin=1e-15",
+        OPERATING_POINT_OPTIONS,
         f"xdut {' '.join(cell.ports)} {cell.name}",
         f"vVSS {cell.ground} 0 0",
         *[f"v{supply} {supply} 0 {volts[supply]}" for supply in cell.powers],
@@ -418,6 +423,21 @@ class Bounds:
                                      gate - source, max(drain - source, 1e-3), source - levels[device.body],
                                      self.run_dir / f"off{self.count}")
 
+    def first_order(self, item, volts):
+        """First-order bound of one protected node at the supplies in volts."""
+        guard = item.guard
+        if item.kind == "nmos":
+            return threshold.nmos_bound(volts["VDD"],
+                                        lambda vsb: threshold.threshold(self.sweep(guard, vsb, 0.1)))
+        if guard.body != "vddh":
+            raise StressError(f"{guard.name}: PMOS protection with its body on {guard.body}, not on VDDH")
+        try:
+            return threshold.pmos_bound(volts["VDD"], volts["VDDH"],
+                                        lambda vbs: threshold.threshold(self.sweep(guard, vbs, 0.1)))
+        except threshold.AboveRail:
+            # VDDH too low for the guard to conduct, so the node stays at VDDH
+            return volts["VDDH"]
+
     def bound(self, item, levels, volts):
         """First-order and extended bound of one protected node at the levels of one operating point."""
         guard = item.guard
@@ -463,6 +483,98 @@ def bound_errors(cell, devices, ports, header, netlist, volts, run_dir):
     if not rows:
         raise StressError(f"{cell.name}: no protected node is held by leakage in any input state")
     return rows
+
+
+# VDDH,MAX
+# With VDD up, every net stays within a first-order range: rails at their level, VDD-level pins and nets
+# that only thin devices drive between 0 V and VDD, protected nodes on their side of the bound, and every
+# other net anywhere between 0 V and VDDH.
+
+def first_order_ranges(cell, devices, ports, volts, items, bound_of):
+    """Lowest and highest level of every net of the cell, to first order, at the supplies in volts."""
+    ranges = {}
+    for supply in cell.supplies:
+        level = volts[supply]
+        ranges[supply.lower()] = (level, level)
+    for pin in cell.inputs:
+        ranges[pin.lower()] = (0.0, volts[cell.levels[pin]])
+    protected = {}
+    for item in items:
+        if item.node in protected and protected[item.node].kind != item.kind:
+            raise StressError(f"{item.node} is held by both an NMOS and a PMOS protection device")
+        protected.setdefault(item.node, item)
+    vdd = volts["VDD"]
+    high = max(volts.values())
+    nets = sorted({net for device in devices for net in (device.drain, device.gate, device.source, device.body)})
+    for net in nets:
+        if net in ranges:
+            continue
+        if net in protected:
+            item = protected[net]
+            bound = bound_of(item)
+            ranges[net] = (0.0, min(bound, vdd)) if item.kind == "nmos" else (min(bound, high), high)
+            continue
+        channel = [device for device in devices if net in (device.drain, device.source)]
+        if channel and all(device.model.startswith("sg13_lv_") for device in channel) and net not in ports:
+            ranges[net] = (0.0, vdd)
+        else:
+            ranges[net] = (0.0, high)
+    return ranges
+
+
+def first_order_worst(device, ranges):
+    """Largest |Vgs|, |Vgd| and |Vgb| the ranges allow, per pair."""
+    worst = {}
+    for pair, first, second in PAIRS:
+        low_a, high_a = ranges[getattr(device, first)]
+        low_b, high_b = ranges[getattr(device, second)]
+        worst[pair] = max(high_a - low_b, high_b - low_a)
+    return worst
+
+
+def tightest(devices, ranges):
+    """(margin, device, pair, volts) of the device pair with the least margin to its rating; the first wins a
+    tie."""
+    best = None
+    for device in devices:
+        limit = rating(device)
+        for pair, volts in first_order_worst(device, ranges).items():
+            margin = limit - volts
+            if best is None or margin < best[0]:
+                best = (margin, device.name, pair, volts)
+    if best is None:
+        raise StressError("no devices")
+    return best
+
+
+def vddh_max(cell, devices, ports, volts, items, bound_at, tolerance=1e-3):
+    """Highest VDDH at which every device stays within its rating with VDD up, to first order, by bisection.
+    bound_at(item, supplies) gives a protected node's first-order bound at those supplies. Returns (VDDH,
+    device, pair, volts) of the binding device at that VDDH."""
+    if "VDDH" not in volts:
+        raise StressError(f"{cell.name}: no VDDH supply")
+
+    def check(vddh):
+        supplies = dict(volts, VDDH=vddh)
+        ranges = first_order_ranges(cell, devices, ports, supplies, items, lambda item: bound_at(item, supplies))
+        return tightest(devices, ranges)
+
+    low = volts["VDD"]
+    high = low + 2 * max(RATINGS[device.model][0] for device in devices)
+    margin, device, pair, worst = check(low)
+    if margin < 0:
+        raise StressError(f"{cell.name}: {device} {pair} is past its rating at {worst:.4f} V even with VDDH at "
+                          f"VDD")
+    if check(high)[0] >= 0:
+        raise StressError(f"{cell.name}: no device limits VDDH up to {high:.3f} V")
+    while high - low > tolerance:
+        middle = (low + high) / 2
+        if check(middle)[0] >= 0:
+            low = middle
+        else:
+            high = middle
+    margin, device, pair, worst = check(low)
+    return low, device, pair, worst
 
 
 # FIGURES
@@ -585,6 +697,15 @@ def main(argv=None):
                                                           run_dir / "sequencing", args.jobs))
         write_table(run_dir / "stress_devices.csv", devices, operating, sequencing)
         bound_rows = bound_errors(cell, devices, ports, header, netlist, volts, run_dir / "bounds")
+        limit = None
+        items = protected_nodes(devices, ports)
+        if "VDDH" in cell.supplies and items:
+            bounds = Bounds(header, run_dir / "vddh_max" / "threshold")
+            limit = vddh_max(cell, devices, ports, volts, items, bounds.first_order)
+            at_limit = dict(volts, VDDH=limit[0])
+            simulated = smallest(worst_stress(devices, run_stress(cell, devices, ports,
+                                                                  operating_runs(cell, at_limit), header, netlist,
+                                                                  at_limit, run_dir / "vddh_max", args.jobs)))
     except (StressError, SpiceError, KitError, characterise.CharacterisationError) as error:
         print(f"stress: error: {error}", file=sys.stderr)
         return 1
@@ -605,6 +726,13 @@ def main(argv=None):
         for node_name, run, level, first_bound, extended_bound in bound_rows:
             print(f"protected node {node_name} in {run}: {level:.4f} V, first-order bound {first_bound:.4f} V, "
                   f"extended bound {extended_bound:.4f} V")
+    if limit:
+        vddh, device, pair, volts_first = limit
+        print(f"vddh_max_v = {vddh:.9g}")
+        print(f"vddh_max binding device: {device} {pair} {volts_first:.6f} V to first order")
+        print(f"vddh_max_simulated_worst_v = {simulated.volts:.9g}")
+        print(f"worst device at vddh_max: {simulated.device} {simulated.pair} {simulated.volts:.6f} V "
+              f"in {simulated.run}")
     return 0
 
 

@@ -38,6 +38,10 @@ class ThresholdError(SpiceError):
     pass
 
 
+class AboveRail(ThresholdError):
+    """The bound lies above VDDH, so the PMOS protection device never conducts."""
+
+
 @dataclass(frozen=True)
 class Sweep:
     """Drain current against gate drive of one device. Biases are magnitudes in the device's own
@@ -300,8 +304,10 @@ def pmos_bound(vdd, vddh, vt_of_vbs):
     def update(node):
         vt = finite(f"Vt at Vbs {vddh - node:.4f} V", vt_of_vbs(vddh - node))
         following = vdd - vt
-        if vt >= 0 or following > vddh:
+        if vt >= 0:
             raise ThresholdError(f"PMOS Vt of {vt} V at Vbs {vddh - node:.4f} V puts the node outside VDD to VDDH")
+        if following > vddh:
+            raise AboveRail(f"PMOS Vt of {vt} V at Vbs {vddh - node:.4f} V puts the node outside VDD to VDDH")
         return following
 
     return iterate(update, vddh, "PMOS bound")

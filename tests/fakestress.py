@@ -22,6 +22,10 @@ def main(argv):
         for pair in ("gs", "gd", "gb"):
             writer.writerow(["x0", "sg13_lv_nmos", 1, 0.13, 1.65, pair, 1.2, "edge", 0.45, "", "", ""])
     print("headroom_v = 0.45")
+    print("vddh_max_v = 4.5")
+    print("vddh_max binding device: x0 gs 1.2 V to first order")
+    print("vddh_max_simulated_worst_v = 1.2")
+    print("worst device at vddh_max: x0 gs 1.2 V in edge")
     return 0
 
 

@@ -16,6 +16,10 @@ worst device: x10 gs 1.299530 V in edge_A_none_10ps_1fF
 seq_headroom_v = 0.2
 bound_error_v = 0.14
 protected node d1 in op_A0: 0.7396 V, first-order bound 0.4672 V, extended bound 0.7965 V
+vddh_max_v = 4.49970703
+vddh_max binding device: x0 gs 3.299707 V to first order
+vddh_max_simulated_worst_v = 3.31517
+worst device at vddh_max: x0 gd 3.315170 V in edge_A_none_10ps_1fF
 """
 
 
@@ -215,3 +219,33 @@ def test_garbled_known_limits_fail(build, tmp_path, capsys):
     table.write_text(CELLS_TOML.read_text().replace("known_limits = [", "known_limits = [1, "))
     assert run(build, tmp_path, "lsup_x1", table) == 1
     assert "known_limits must be a list of strings" in capsys.readouterr().err
+
+
+# HIGHEST VDDH
+
+def test_vddh_max_stands_on_the_page(build, tmp_path):
+    assert run(build, tmp_path, "lsup_x1") == 0
+    text = (tmp_path / "sheets" / "lsup_x1.md").read_text()
+    [row] = table_rows(text, "typ_1p20V_3p30V_25C")[-1:]
+    assert row == ["typ_1p20V_3p30V_25C", "4.500", "sg13_lv_nmos gs", "3.3152", "sg13_lv_nmos gd"]
+
+
+@pytest.mark.parametrize("line", ["vddh_max_v = 4.49970703\n", "vddh_max_simulated_worst_v = 3.31517\n"])
+def test_missing_vddh_max_figure_fails(build, tmp_path, capsys, line):
+    (build / "stress" / "slow_1p08V_3p00V_125C" / "lsup_x1" / "stress.txt").write_text(STRESS_TEXT.replace(line, ""))
+    assert run(build, tmp_path, "lsup_x1") == 1
+    assert "no vddh_max" in capsys.readouterr().err
+
+
+def test_garbled_binding_line_fails(build, tmp_path, capsys):
+    text = STRESS_TEXT.replace("x0 gs 3.299707 V to first order", "x0 gs three volts")
+    (build / "stress" / "typ_1p20V_3p30V_25C" / "lsup_x1" / "stress.txt").write_text(text)
+    assert run(build, tmp_path, "lsup_x1") == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_binding_device_outside_the_table_fails(build, tmp_path, capsys):
+    text = STRESS_TEXT.replace("binding device: x0", "binding device: x7")
+    (build / "stress" / "typ_1p20V_3p30V_25C" / "lsup_x1" / "stress.txt").write_text(text)
+    assert run(build, tmp_path, "lsup_x1") == 1
+    assert "not in stress_devices.csv" in capsys.readouterr().err

@@ -23,12 +23,12 @@ def template():
     return load_template()
 
 
-@pytest.fixture(scope="module")
-def drawn(template):
+@pytest.fixture(scope="module", params=["lsup_x1", "lsupprot_x1"])
+def drawn(template, request):
     layout = db.Layout()
     layout.dbu = DBU
-    cell = layout.create_cell("lsup_x1")
-    shapes = load_cell_module("lsup_x1").draw(layout, cell, template)
+    cell = layout.create_cell(request.param)
+    shapes = load_cell_module(request.param).draw(layout, cell, template)
     return layout, cell, shapes
 
 

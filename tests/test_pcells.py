@@ -6,7 +6,7 @@ from iclevelshift.pcells import LIBRARY_NAME, CellLibrary
 from iclevelshift.template import load_template
 
 
-@pytest.mark.parametrize("name", ["isoand_x1", "lsup_x1", "lsdn_x1"])
+@pytest.mark.parametrize("name", ["isoand_x1", "lsup_x1", "lsupprot_x1", "lsdn_x1"])
 def test_library_cell_matches_generated_gds(name):
     template = load_template()
     CellLibrary([name], template)

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from iclevelshift import characterise, spice, stress
@@ -189,3 +191,149 @@ def test_spice_values(text, volts):
 def test_garbled_spice_value_fails(text):
     with pytest.raises(StressError, match="cannot read the value"):
         stress.value(text, "here")
+
+
+# VDDH,MAX
+
+def shifter_cell(tmp_path):
+    table = tmp_path / "cells.toml"
+    table.write_text('[shifter]\nfunction = "A"\nports = ["X", "A", "VDD", "VDDH", "VSS"]\n'
+                     'supplies = { VDD = "power", VDDH = "power", VSS = "ground" }\n'
+                     '[shifter.pins.A]\ndirection = "input"\nlevel = "VDD"\n'
+                     '[shifter.pins.X]\ndirection = "output"\nlevel = "VDDH"\n')
+    return characterise.load_cell("shifter", table)
+
+
+PORTS = ["x", "a", "vdd", "vddh", "vss"]
+SUPPLIES = {"VDD": 1.2, "VDDH": 3.0, "VSS": 0.0}
+LEG = [
+    Device("mn1", "sg13_lv_nmos", "d1", "a", "vss", "vss", 1.08, 0.13),
+    Device("mnp1", "sg13_hv_nmos", "l", "vdd", "d1", "vss", 0.8, 0.6),
+    Device("mpp1", "sg13_hv_pmos", "l", "vdd", "u1", "vddh", 1.2, 0.5),
+    Device("mpc1", "sg13_hv_pmos", "u1", "u2", "vddh", "vddh", 0.3, 0.7),
+    Device("mpp2", "sg13_hv_pmos", "r", "vdd", "u2", "vddh", 1.2, 0.5),
+    Device("mpc2", "sg13_hv_pmos", "u2", "u1", "vddh", "vddh", 0.3, 0.7),
+]
+
+
+def fixed_bounds(item, volts):
+    # a 0.7 V threshold with no body effect
+    return volts["VDD"] - 0.7 if item.kind == "nmos" else volts["VDD"] + 0.7
+
+
+def limit_of(tmp_path, devices, volts=SUPPLIES):
+    cell = shifter_cell(tmp_path)
+    return stress.vddh_max(cell, devices, PORTS, volts, stress.protected_nodes(devices, PORTS), fixed_bounds)
+
+
+def test_first_order_ranges_of_a_protected_leg(tmp_path):
+    cell = shifter_cell(tmp_path)
+    ranges = stress.first_order_ranges(cell, LEG, PORTS, SUPPLIES, stress.protected_nodes(LEG, PORTS),
+                                       lambda item: fixed_bounds(item, SUPPLIES))
+    assert ranges["d1"] == pytest.approx((0.0, 0.5))
+    assert ranges["u1"] == pytest.approx((1.9, 3.0))
+    assert ranges["l"] == (0.0, 3.0)
+    assert ranges["a"] == (0.0, 1.2)
+    assert ranges["vddh"] == (3.0, 3.0)
+
+
+def test_vddh_max_of_a_gate_on_vdd_is_the_rating_above_vdd(tmp_path):
+    # MPP1 and MNP1 see VDDH - VDD from gate to body and drain, so VDDH may reach 3.3 V + 1.2 V
+    vddh, device, pair, volts = limit_of(tmp_path, LEG)
+    assert vddh == pytest.approx(4.5, abs=1e-3)
+    assert device in ("mnp1", "mpp1", "mpp2")
+    assert volts == pytest.approx(3.3, abs=1e-3)
+
+
+def test_vddh_just_past_its_maximum_puts_a_device_past_its_rating(tmp_path):
+    cell = shifter_cell(tmp_path)
+    items = stress.protected_nodes(LEG, PORTS)
+
+    def margin(vddh):
+        volts = dict(SUPPLIES, VDDH=vddh)
+        return stress.tightest(LEG, stress.first_order_ranges(cell, LEG, PORTS, volts, items,
+                                                              lambda item: fixed_bounds(item, volts)))[0]
+
+    assert margin(4.499) >= 0
+    assert margin(4.501) < 0
+
+
+OUTPUT_GATE = Device("mnx", "sg13_hv_nmos", "x", "a", "vss", "vss", 1.0, 0.6)      # X full swing on its drain
+HIGH_GATE = Device("mpx", "sg13_hv_pmos", "vss", "l", "vddh", "vddh", 1.0, 0.5)   # l full swing on its gate
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vddh_max_takes_the_lower_limit_in_both_orders(tmp_path, order):
+    # mnx allows VDDH up to 3.3 V, the leg up to 4.5 V
+    devices = (LEG + [OUTPUT_GATE])[::order]
+    vddh, device, pair, volts = limit_of(tmp_path, devices)
+    assert vddh == pytest.approx(3.3, abs=1e-3)
+    assert (device, pair) == ("mnx", "gd")
+
+
+def test_vddh_max_may_lie_below_the_corner(tmp_path):
+    vddh, device, pair, volts = limit_of(tmp_path, LEG + [HIGH_GATE], dict(SUPPLIES, VDDH=3.4))
+    assert vddh == pytest.approx(3.3, abs=1e-3)
+    assert (device, pair) == ("mpx", "gs")
+
+
+def test_device_past_its_rating_at_any_vddh_fails(tmp_path):
+    # A at 1.8 V on the thin pull-down's gate, past 1.65 V whatever VDDH is
+    with pytest.raises(StressError, match="mn1 gs is past its rating at 1.8000 V even with VDDH at VDD"):
+        limit_of(tmp_path, LEG, dict(SUPPLIES, VDD=1.8))
+
+
+def test_pmos_bound_above_vddh_holds_the_node_at_vddh(tmp_path):
+    cell = shifter_cell(tmp_path)
+    volts = dict(SUPPLIES, VDDH=1.5)
+    ranges = stress.first_order_ranges(cell, LEG, PORTS, volts, stress.protected_nodes(LEG, PORTS),
+                                       lambda item: fixed_bounds(item, volts))
+    assert ranges["u1"] == (1.5, 1.5)
+
+
+def test_no_limiting_device_fails(tmp_path):
+    thin = [Device("mn0", "sg13_lv_nmos", "an", "a", "vss", "vss", 0.5, 0.13)]
+    with pytest.raises(StressError, match="no device limits VDDH"):
+        limit_of(tmp_path, thin)
+
+
+def test_cell_without_vddh_fails(tmp_path):
+    with pytest.raises(StressError, match="no VDDH"):
+        limit_of(tmp_path, LEG, {"VDD": 1.2, "VSS": 0.0})
+
+
+def test_pmos_protection_off_vddh_fails(tmp_path):
+    guard = Device("mpp9", "sg13_hv_pmos", "l", "vdd", "u1", "vdd", 1.2, 0.5)
+    item = stress.Protected("u1", guard, "l", (LEG[3],), "pmos")
+    with pytest.raises(StressError, match="body on vdd"):
+        stress.Bounds("", tmp_path).first_order(item, SUPPLIES)
+
+
+# CONVERGED OPERATING POINT
+
+EXTRACTED = Path(__file__).resolve().parent.parent / "build" / "extracted" / "lsup_x1.spice"
+COLD = "fast_1p32V_3p60V_m40C"
+
+
+def latch_node(tmp_path, name, options):
+    if not EXTRACTED.is_file():
+        pytest.fail(f"extracted netlist not found: {EXTRACTED} (it is built by make extract)")
+    corner = {entry["name"]: entry for entry in spice.load_corners("signoff/iclevelshiftcells.toml")}[COLD]
+    cell = characterise.load_cell("lsup_x1")
+    ports, _ = stress.parse_netlist(EXTRACTED.read_text(), "lsup_x1")
+    volts = spice.rail_voltages(corner, cell.rails)
+    deck = stress.operating_point_deck(cell, spice.header(corner), EXTRACTED.resolve(), volts, {"A": 1}, ["u1"],
+                                       ports)
+    if options is not None:
+        deck = deck.replace(stress.OPERATING_POINT_OPTIONS, options)
+    spice.run_deck(tmp_path / name, deck, [])
+    return stress.read_nodes(tmp_path / name / "deck.log", ["u1"])["u1"]
+
+
+def test_leakage_held_node_is_read_at_its_converged_level(tmp_path):
+    # u1 of lsup_x1 with A high at the cold corner, held only by leakage
+    checker = latch_node(tmp_path, "checker", None)
+    tight = latch_node(tmp_path, "tight", ".option gmin=1e-15 reltol=1e-8 abstol=1e-16 vntol=1e-9")
+    loose = latch_node(tmp_path, "loose", ".option gmin=1e-15")
+    assert checker == pytest.approx(tight, abs=1e-3)
+    assert abs(loose - tight) > 0.1

@@ -8,9 +8,9 @@ a row template that reads its numbers from the kit's rule deck and cells.
 | cell | function | supplies | rows | state |
 | --- | --- | --- | --- | --- |
 | isoand_x1 | X = A & !ISO | VDD, VSS | 1 (6 sites) | drawn, characterised; DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs pass |
-| lsup_x1 | X = A, VDD to VDDH | VDD, VDDH, VSS | 2 (21 sites) | drawn, characterised; DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs pass; slow (doc/lsup_x1.rst) |
+| lsup_x1 | X = A, VDD to VDDH | VDD, VDDH, VSS | 2 (21 sites) | drawn, characterised; DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs and stress pass; bound error missed at fast; slow (doc/lsup_x1.rst) |
 | lsdn_x1 | X = A, VDDH levels to VDD | VDD, VSS | 1 (15 sites) | drawn, characterised; DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs and stress pass |
-| lsupprot_x1 | level shifter | VDD, VDDH, VSS | 2 | not drawn yet |
+| lsupprot_x1 | X = A, VDD to VDDH, two stages | VDD, VDDH, VSS | 2 (26 sites) | drawn, characterised; DRC, abutment, LVS, extraction, LEF, logic, Liberty and stress pass; one arcs energy item stands as a tool: row; bound error missed at fast (doc/lsupprot_x1.rst) |
 
 signoff/pending lists every item that is still open.
 
@@ -29,7 +29,8 @@ make test     # run the test suites
 `make` builds the GDS (build/gds), the LEF (build/lef), the extracted netlists (build/extracted), the Liberty of
 each corner (build/lib) and the Verilog models (build/verilog), then runs `signoff run signoff/iclevelshiftcells.toml`. The sign-off starts only when every
 view in build/ is newer than its sources, and a step that fails stops `make` before it. `make -j` gives the same
-result. The writers write a temporary file and rename it into place, so a failed step leaves no partial view.
+result, and CI builds with `make -j4 build`, which lets the stress runs of the datasheets go beside the
+characterisation. The writers write a temporary file and rename it into place, so a failed step leaves no partial view.
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed lef/, lib/ and verilog/, which the
 sign-off holds equal to the build.
 
@@ -46,8 +47,7 @@ LVS.
 The Liberty comes from our own characteriser, which runs ngspice on the extracted netlists at the three corners of
 the sign-off configuration, one thread per run and `JOBS` runs at once (default: the core count). Delays and slews
 are taken on each pin's own rail, and the Verilog path delays are the typical tables at 0.1 ns and 10 fF
-(doc/characterisation.rst). On 8 cores the characterisation of both cells takes about 6 minutes, most of
-it lsup_x1, whose runs are long because its latch settles slowly.
+(doc/characterisation.rst).
 
 The LEF carries antenna figures measured on the layout, in the kit's form: ANTENNAGATEAREA on every input
 (W x L of the gates on its net, under ANTENNAMODEL OXIDE1 for thin and OXIDE2 for thick oxide) and ANTENNADIFFAREA

@@ -10,7 +10,7 @@ The picture is rendered by KLayout from build/gds/lsup_x1.gds when the datasheet
 
 ## Known limits
 
-- lsup_x1 does not switch at VDD 1.32 V with VDDH 3.0 V at the tt and ff models, where u1 stops near 2.4 V and 3.8 uA to 9.7 uA flow from VDDH (case C2, tests/test_lsup_x1_skew.py). It switches at VDD 1.08 V with VDDH 3.6 V at every process.
+- lsup_x1 does not switch at VDD 1.32 V with VDDH 3.0 V at the tt and ff models, where u1 stops near 2.4 V and 3.8 uA to 9.7 uA flow from VDDH (case C2, tests/test_skew.py). It switches at VDD 1.08 V with VDDH 3.6 V at every process.
 
 ## Pins
 
@@ -101,8 +101,8 @@ Worst |Vgs|, |Vgd| and |Vgb| of each device type over the operating runs (both s
 | corner | headroom (V) | sequencing headroom (V) | bound error (V) |
 | --- | --- | --- | --- |
 | slow_1p08V_3p00V_125C | 0.4786 | 0.2999 | 0.1613 |
-| typ_1p20V_3p30V_25C | 0.3505 | -0.0002 | 0.1405 |
-| fast_1p32V_3p60V_m40C | 0.2278 | -0.3002 | 0.0728 |
+| typ_1p20V_3p30V_25C | 0.3505 | -0.0002 | 0.1396 |
+| fast_1p32V_3p60V_m40C | 0.2278 | -0.3002 | 0.3005 |
 
 The sequencing headroom binds at the typical and slow corners only, because VDDH is specified up to 3.3 V while VDD is off.
 
@@ -114,23 +114,31 @@ Protected nodes against their bounds (doc/stress.rst):
 | slow_1p08V_3p00V_125C | d1 | op_A0 | 0.6624 | 0.3843 | 0.7315 |
 | slow_1p08V_3p00V_125C | net_6_45_2_31 | op_A0 | 1.7094 | 2.0739 | 1.5801 |
 | slow_1p08V_3p00V_125C | u2 | op_A0 | 1.6803 | 2.0739 | 1.5189 |
-| slow_1p08V_3p00V_125C | do | op_A1 | 0.6988 | 0.3843 | 0.7472 |
+| slow_1p08V_3p00V_125C | do | op_A1 | 0.6989 | 0.3843 | 0.7472 |
 | slow_1p08V_3p00V_125C | u1 | op_A1 | 1.6803 | 2.0739 | 1.5189 |
 | slow_1p08V_3p00V_125C | d2 | op_A1 | 0.6624 | 0.3843 | 0.7314 |
 | typ_1p20V_3p30V_25C | net_6_45_4_05 | op_A0 | 1.8191 | 2.2556 | 1.6880 |
 | typ_1p20V_3p30V_25C | d1 | op_A0 | 0.7396 | 0.4672 | 0.7965 |
 | typ_1p20V_3p30V_25C | net_6_45_2_31 | op_A0 | 1.8191 | 2.2556 | 1.6880 |
-| typ_1p20V_3p30V_25C | u2 | op_A0 | 1.7920 | 2.2556 | 1.6515 |
+| typ_1p20V_3p30V_25C | u2 | op_A0 | 1.7911 | 2.2556 | 1.6515 |
 | typ_1p20V_3p30V_25C | do | op_A1 | 0.7667 | 0.4672 | 0.8075 |
-| typ_1p20V_3p30V_25C | u1 | op_A1 | 1.7917 | 2.2556 | 1.6515 |
+| typ_1p20V_3p30V_25C | u1 | op_A1 | 1.7911 | 2.2556 | 1.6515 |
 | typ_1p20V_3p30V_25C | d2 | op_A1 | 0.7396 | 0.4672 | 0.7965 |
-| fast_1p32V_3p60V_m40C | net_6_45_4_05 | op_A0 | 1.9602 | 2.3973 | 1.8873 |
-| fast_1p32V_3p60V_m40C | d1 | op_A0 | 0.8389 | 0.5868 | 0.8852 |
-| fast_1p32V_3p60V_m40C | net_6_45_2_31 | op_A0 | 1.9602 | 2.3973 | 1.8873 |
-| fast_1p32V_3p60V_m40C | u2 | op_A0 | 1.9210 | 2.3973 | 1.8745 |
-| fast_1p32V_3p60V_m40C | do | op_A1 | 0.8595 | 0.5868 | 0.8927 |
-| fast_1p32V_3p60V_m40C | u1 | op_A1 | 1.9156 | 2.3973 | 1.8749 |
-| fast_1p32V_3p60V_m40C | d2 | op_A1 | 0.8389 | 0.5868 | 0.8852 |
+| fast_1p32V_3p60V_m40C | net_6_45_4_05 | op_A0 | 2.1013 | 2.3973 | 1.8735 |
+| fast_1p32V_3p60V_m40C | d1 | op_A0 | 0.8299 | 0.5868 | 0.8857 |
+| fast_1p32V_3p60V_m40C | net_6_45_2_31 | op_A0 | 2.1014 | 2.3973 | 1.8735 |
+| fast_1p32V_3p60V_m40C | u2 | op_A0 | 2.1400 | 2.3973 | 1.8625 |
+| fast_1p32V_3p60V_m40C | do | op_A1 | 0.8441 | 0.5868 | 0.8935 |
+| fast_1p32V_3p60V_m40C | u1 | op_A1 | 2.1620 | 2.3973 | 1.8616 |
+| fast_1p32V_3p60V_m40C | d2 | op_A1 | 0.8291 | 0.5868 | 0.8857 |
+
+Highest VDDH with VDD up, to first order from the thresholds of the protection devices, and the worst stress of the operating runs simulated at that VDDH (doc/stress.rst):
+
+| corner | VDDH max (V) | binding device | simulated worst there (V) | worst device |
+| --- | --- | --- | --- | --- |
+| slow_1p08V_3p00V_125C | 4.380 | sg13_hv_pmos gs | 3.3106 | sg13_hv_nmos gs |
+| typ_1p20V_3p30V_25C | 4.500 | sg13_hv_pmos gs | 3.3155 | sg13_hv_nmos gs |
+| fast_1p32V_3p60V_m40C | 4.620 | sg13_hv_pmos gs | 3.3197 | sg13_hv_nmos gs |
 
 ## Row template
 
