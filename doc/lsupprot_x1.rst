@@ -73,8 +73,8 @@ the foot and the head of the outer bands. e1 reaches the MPO line on Metal2 belo
 the Metal2 pin at x = 5.76 um, and the output stack's VDDH column joins it on plain Metal2, so the LEF has one VDDH
 pin rectangle.
 
-The width is set by the island's 2.10 um inset from the right edge, which leaves 2.30 um. The island keeps 3.28 um
-from the left edge and 2.04 um from the cell's own VDD NWell (tests/test_island.py runs every island check on both
+The width is set by the island's 2.10 um inset from the right edge. The island ends at x = 10.18 um, so the cell
+needs 25.6 sites and takes 26, which leaves 2.30 um on the right. The island keeps 3.28 um from the left edge and 2.04 um from the cell's own VDD NWell (tests/test_island.py runs every island check on both
 up-shifters).
 
 Beside lsup_x1
@@ -150,8 +150,8 @@ lsupprot_x1 falls 1.6 to 3.4 times faster than lsup_x1 and takes less VDDH energ
 
 The fall energy depends on e1, which is held only by leakage while A is high and sets how hard MPO fights MNO
 when A falls. At the fast corner, 10 ps and 1 fF, the fall draws 0.89 pJ from the converged operating point (e1 at
-2.157 V) and 1.52 pJ with e1 at 1.946 V, where ngspice stops at a loose reltol of 1e-3. signoff's arcs check runs
-at that tolerance and fails the item, which stands as a tool: row in signoff/pending (doc/design_review.rst, D30).
+2.157 V). signoff's own arcs deck for that point runs at reltol 1e-3, where ngspice stops with e1 at 1.946 V, and
+the same fall then draws 1.52 pJ. signoff therefore fails the item, which stands as a tool: row in signoff/pending (doc/design_review.rst, D30).
 tests/test_energy.py repeats both edges at that point at reltol 1e-5 and agrees with the Liberty within 0.3 %.
 
 Supply pairs
@@ -168,5 +168,6 @@ With VDD off
 
 benches/seq_lsupprot_x1.sp holds VDDH on while VDD ramps down, is held at 0 V and ramps up, with A low. The
 operating point starts from nodesets of the state that A low sets, because without them ngspice falls back to a
-transient operating point at the typical corner. lsupprot_x1_seq_stress misses by 0.20 mV at the typical corner,
-as lsup_x1's row does: with VDD at 0 V the protection gates sit at 0 V while their far nodes are at VDDH.
+transient operating point at the typical corner. In the sign-off run the VDDH current stays at 1.25 nA at the
+slow corner (lsupprot_x1_vdd_off, 100 nA at most). lsupprot_x1_seq_stress misses by 0.20 mV at the typical
+corner, as lsup_x1's row does: with VDD at 0 V the protection gates sit at 0 V while their far nodes are at VDDH.
