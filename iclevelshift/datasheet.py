@@ -144,8 +144,8 @@ def table_at(table, slew, load):
             + u * (1 - v) * rows[i1][j0] + u * v * rows[i1][j1])
 
 
-def lookup_point(unit):
-    return SLEW_NS / unit["ns"], LOAD_PF * 1000.0 / unit["fF"]
+def lookup_point(unit, slew_ns=SLEW_NS, load_pf=LOAD_PF):
+    return slew_ns / unit["ns"], load_pf * 1000.0 / unit["fF"]
 
 
 def timing_rows(cell_group, unit=NATIVE):
@@ -164,8 +164,8 @@ def timing_rows(cell_group, unit=NATIVE):
     return rows
 
 
-def energy_rows(cell_group, unit=NATIVE):
-    slew, load = lookup_point(unit)
+def energy_rows(cell_group, unit=NATIVE, slew_ns=SLEW_NS, load_pf=LOAD_PF):
+    slew, load = lookup_point(unit, slew_ns, load_pf)
     energies = {}
     for pin in cell_group.find("pin"):
         for power in pin.find("internal_power"):

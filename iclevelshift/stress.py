@@ -423,17 +423,19 @@ class Bounds:
                                      gate - source, max(drain - source, 1e-3), source - levels[device.body],
                                      self.run_dir / f"off{self.count}")
 
-    def first_order(self, item, volts):
-        """First-order bound of one protected node at the supplies in volts."""
+    def solve(self, item, vdd, vddh):
+        """First-order bound of one protected node: VDD - Vtn(Vsb) or VDD + |Vtp(Vbs)|, body on vddh."""
         guard = item.guard
         if item.kind == "nmos":
-            return threshold.nmos_bound(volts["VDD"],
-                                        lambda vsb: threshold.threshold(self.sweep(guard, vsb, 0.1)))
-        if guard.body != "vddh":
-            raise StressError(f"{guard.name}: PMOS protection with its body on {guard.body}, not on VDDH")
+            return threshold.nmos_bound(vdd, lambda vsb: threshold.threshold(self.sweep(guard, vsb, 0.1)))
+        return threshold.pmos_bound(vdd, vddh, lambda vbs: threshold.threshold(self.sweep(guard, vbs, 0.1)))
+
+    def first_order(self, item, volts):
+        """First-order bound of one protected node at the supplies in volts."""
+        if item.kind == "pmos" and item.guard.body != "vddh":
+            raise StressError(f"{item.guard.name}: PMOS protection with its body on {item.guard.body}, not on VDDH")
         try:
-            return threshold.pmos_bound(volts["VDD"], volts["VDDH"],
-                                        lambda vbs: threshold.threshold(self.sweep(guard, vbs, 0.1)))
+            return self.solve(item, volts["VDD"], volts["VDDH"])
         except threshold.AboveRail:
             # VDDH too low for the guard to conduct, so the node stays at VDDH
             return volts["VDDH"]
@@ -441,15 +443,8 @@ class Bounds:
     def bound(self, item, levels, volts):
         """First-order and extended bound of one protected node at the levels of one operating point."""
         guard = item.guard
-        vdd = volts["VDD"]
-        if item.kind == "nmos":
-            first = threshold.nmos_bound(vdd, lambda vsb: threshold.threshold(self.sweep(guard, vsb, 0.1)))
-            bias = first
-        else:
-            vddh = levels[guard.body]
-            first = threshold.pmos_bound(vdd, vddh,
-                                         lambda vbs: threshold.threshold(self.sweep(guard, vbs, 0.1)))
-            bias = vddh - first
+        first = self.solve(item, volts["VDD"], levels[guard.body])
+        bias = first if item.kind == "nmos" else levels[guard.body] - first
         low = self.sweep(guard, bias, 0.1)
         vds = abs(levels[item.far] - levels[item.node])
         if vds <= 0.1 + 1e-3:
@@ -461,14 +456,12 @@ class Bounds:
         return first, first + shift if item.kind == "nmos" else first - shift
 
 
-def bound_errors(cell, devices, ports, header, netlist, volts, run_dir):
+def bound_errors(cell, devices, ports, header, netlist, volts, run_dir, items, bounds):
     """Largest distance of a leakage-held protected node from its extended and first-order bounds, with
     one row per node and state."""
-    items = protected_nodes(devices, ports)
     if not items:
         return None
     nets = sorted({net for device in devices for net in (device.drain, device.gate, device.source, device.body)})
-    bounds = Bounds(header, Path(run_dir) / "threshold")
     rows = []
     for state in logic.input_states(cell.inputs):
         name = f"op_{characterise.state_text(state)}"
@@ -561,20 +554,20 @@ def vddh_max(cell, devices, ports, volts, items, bound_at, tolerance=1e-3):
 
     low = volts["VDD"]
     high = low + 2 * max(RATINGS[device.model][0] for device in devices)
-    margin, device, pair, worst = check(low)
-    if margin < 0:
-        raise StressError(f"{cell.name}: {device} {pair} is past its rating at {worst:.4f} V even with VDDH at "
-                          f"VDD")
+    found = check(low)
+    if found[0] < 0:
+        raise StressError(f"{cell.name}: {found[1]} {found[2]} is past its rating at {found[3]:.4f} V even with "
+                          f"VDDH at VDD")
     if check(high)[0] >= 0:
         raise StressError(f"{cell.name}: no device limits VDDH up to {high:.3f} V")
     while high - low > tolerance:
         middle = (low + high) / 2
-        if check(middle)[0] >= 0:
-            low = middle
+        result = check(middle)
+        if result[0] >= 0:
+            low, found = middle, result
         else:
             high = middle
-    margin, device, pair, worst = check(low)
-    return low, device, pair, worst
+    return low, *found[1:]
 
 
 # FIGURES
@@ -696,11 +689,11 @@ def main(argv=None):
             sequencing = worst_stress(devices, run_stress(cell, devices, ports, seq_runs, header, netlist, volts,
                                                           run_dir / "sequencing", args.jobs))
         write_table(run_dir / "stress_devices.csv", devices, operating, sequencing)
-        bound_rows = bound_errors(cell, devices, ports, header, netlist, volts, run_dir / "bounds")
-        limit = None
         items = protected_nodes(devices, ports)
+        bounds = Bounds(header, run_dir / "bounds" / "threshold")
+        bound_rows = bound_errors(cell, devices, ports, header, netlist, volts, run_dir / "bounds", items, bounds)
+        limit = None
         if "VDDH" in cell.supplies and items:
-            bounds = Bounds(header, run_dir / "vddh_max" / "threshold")
             limit = vddh_max(cell, devices, ports, volts, items, bounds.first_order)
             at_limit = dict(volts, VDDH=limit[0])
             simulated = smallest(worst_stress(devices, run_stress(cell, devices, ports,

@@ -237,15 +237,11 @@ def test_missing_vddh_max_figure_fails(build, tmp_path, capsys, line):
     assert "no vddh_max" in capsys.readouterr().err
 
 
-def test_garbled_binding_line_fails(build, tmp_path, capsys):
-    text = STRESS_TEXT.replace("x0 gs 3.299707 V to first order", "x0 gs three volts")
-    (build / "stress" / "typ_1p20V_3p30V_25C" / "lsup_x1" / "stress.txt").write_text(text)
+@pytest.mark.parametrize(("old", "new", "message"), [
+    ("x0 gs 3.299707 V to first order", "x0 gs three volts", "cannot read"),
+    ("binding device: x0", "binding device: x7", "not in stress_devices.csv"),
+])
+def test_garbled_or_unknown_binding_device_fails(build, tmp_path, capsys, old, new, message):
+    (build / "stress" / "typ_1p20V_3p30V_25C" / "lsup_x1" / "stress.txt").write_text(STRESS_TEXT.replace(old, new))
     assert run(build, tmp_path, "lsup_x1") == 1
-    assert "cannot read" in capsys.readouterr().err
-
-
-def test_binding_device_outside_the_table_fails(build, tmp_path, capsys):
-    text = STRESS_TEXT.replace("binding device: x0", "binding device: x7")
-    (build / "stress" / "typ_1p20V_3p30V_25C" / "lsup_x1" / "stress.txt").write_text(text)
-    assert run(build, tmp_path, "lsup_x1") == 1
-    assert "not in stress_devices.csv" in capsys.readouterr().err
+    assert message in capsys.readouterr().err

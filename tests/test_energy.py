@@ -72,14 +72,8 @@ def simulated_pj(tmp_path, edge):
 
 def liberty_pj(edge):
     group, unit = datasheet.liberty_cell(LIBERTY, "lsupprot_x1")
-    total = 0.0
-    for pin in group.find("pin"):
-        for power in pin.find("internal_power"):
-            if power.attributes.get("related_pin") != "A":
-                continue
-            [table] = power.find(f"{edge}_power")
-            total += datasheet.table_at(table, SLEW_NS / unit["ns"], LOAD_PF * 1000 / unit["fF"]) * unit["pJ"]
-    return total
+    rails = datasheet.energy_rows(group, unit, SLEW_NS, LOAD_PF)
+    return sum(values[f"{edge}_power"] for (arc, _), values in rails.items() if arc == "A to X")
 
 
 @pytest.fixture(scope="module")
