@@ -207,7 +207,7 @@ schematic and the extracted netlist while sizing it, and by the checks named.
      - high
      - None in this cell, which keeps the plan's topology. A schematic trial with each protection PMOS in its own
        NWell on its source switched at every supply pair but stayed in the nanoseconds and would need two more
-       islands 1.80 um apart. The two-stage lsupprot_x1 is to be compared on the same benches.
+       islands 1.80 um apart. doc/lsupprot_x1.rst compares the two-stage lsupprot_x1 on the same benches.
      - doc/lsup_x1.rst, typical Liberty of this commit; tests/test_lsup_x1_sizing.py.
    * - D9
      - At VDD 1.32 V with VDDH 3.0 V (case C2) the latch PMOS stays below threshold and lsup_x1 does not switch at
@@ -215,7 +215,7 @@ schematic and the extracted netlist while sizing it, and by the checks named.
      - high
      - None yet. The pair stays a listed miss, and the pending row case:C2 says so. The plan expected the other
        pair to be the hard one (doc/benches.rst).
-     - tests/test_skew.py, two strict xfail cases.
+     - tests/test_skew.py, two strict xfail cases of lsup_x1.
    * - D10
      - The island keeps 1.80 um from the inverter's VDD NWell and 2.10 um from the right edge, so lsup_x1 is
        21 sites (76.2 um2) against the 55 um2 to beat.
