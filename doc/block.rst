@@ -75,9 +75,10 @@ floorplan.tcl marks every net driven by a VDDH cell and every net into lsdn_x1's
 (`python -m iclevelshift.levelcheck`) then reads the routed netlist build/block/6_final.v and requires, on every
 net, the driver's output level to equal every load's input level. Levels of our cells come from cells/cells.toml,
 every kit cell is at VDD, and ports take their level from block/ports.toml. A net with no driver, two drivers, an
-unknown cell or pin, an open input or a line it cannot read fails the check. Supply nets are skipped, so a signal
-pin tied straight to VDDH is not judged (a listed miss in tests/test_levelcheck.py). The routed netlist carries no
-supply connections, so the block cannot show such a tie.
+unknown cell or pin, an open input or a line it cannot read fails the check. A signal pin tied straight to a supply
+is judged at that supply's level: a kit input on VDDH, or a VDDH-level input on VDD, is a mismatch, a tie to VSS
+passes at any level, and an output on a supply or two supplies joined fail the check. The routed netlist carries no
+supply connections, so the block cannot show such a tie; tests/test_levelcheck.py does.
 
 The fault vddh_into_kit_gate (tests/faults/vddh_into_kit_gate.patch) makes the kit NAND of the switchable group
 read out_h[1]. The block is then placed and routed again, and `make level-check` must fail.

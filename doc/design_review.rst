@@ -247,9 +247,10 @@ The checker follows the plan. The cases below came up while it was run on the tw
        but the specification defines its threshold by the tangent method. By our criterion the 10 um x 0.45 um
        sg13_hv_nmos gives 0.6175 V, below the 0.63 V to 0.77 V window, against 0.7008 V by the tangent.
      - low
-     - The bounds keep the constant-current criterion, and the window tests use the tangent method. The literal
-       test stays as a listed miss.
-     - tests/test_threshold.py (one strict xfail).
+     - The bounds keep the constant-current criterion. The window check extracts the threshold by the
+       specification's method (Attachment A, A.a2) from the same sweep, ``threshold.window_check``; both
+       figures are in doc/stress.rst (U3).
+     - tests/test_threshold.py: both windows pass, with made-up curves just past each edge.
    * - D13
      - lsup_x1 with VDD at 0 V at the typical corner. MPP1 and MNP2 have their gates at 0 V and l and r sit at
        VDDH, 0.19 mV above 3.3 V, so seq_headroom_v is -0.00019 V. The sequencing row binds at the typical corner.
@@ -333,16 +334,27 @@ positive up-shifter in this kit, without drawing or simulating it.
      - The report's second stage swings between its far rail and the middle rail (VBB to Gnd). Its input devices
        M5 and M6 are PMOS sourced at Gnd, and its cross-coupled NMOS M7 and M8 sit at VBB in an isolated P-well.
        In a positive up-shifter the roles mirror: M7 and M8 become PMOS on the VDDH island, which the template
-       has, but M5 and M6 become thick NMOS sourced at VDD with gates that must reach VDDH. In SG13G2 their body
-       can only be the substrate at VSS, so gate to body is VDDH (3.6 V at the fast corner, 3.3 V at the typical
-       one), past or at the rating before anything moves. Limiting the gate to VDDH - |Vtp| keeps the rating, but
-       with the body 1.2 V below the source such a device has little drive left. The first stage alone is
-       lsup_x1.
+       has, and M5 and M6 become thick NMOS sourced at VDD with gates that reach VDDH. This reading first took
+       SG13G2 for a twin-well process, with every NMOS body on the substrate at VSS, so that gate to body would
+       be VDDH (3.6 V at the fast corner) before anything moves. That was wrong. The kit has an isolated PWell:
+       nBuLay under the hole of an NWell ring. The kit's KLayout rule deck carries nBuLay's rules, numbered as in
+       the layout rules' section 5.3 (NBL.a to NBL.f), and its extra rules give the isolated NMOS (nmosi.b to
+       nmosi.d); the kit's LVS deck derives the isolated PWell as a body net of its own (nBuLay and the NWell's
+       holes). We read the decks and their rule tables, not the PDF documents. With M5 and M6 in an isolated PWell tied to VDD,
+       gate to body is VDDH - VDD, inside the rating, so the report's second stage is drawable.
+       What the well costs, by those rules, for an Activ box of a x b inside it: nBuLay encloses the isolated
+       Activ by 1.24 um (nmosi.b); the ring keeps 0.62 um from thick N+ Activ (NW.d1) and is at least 0.62 um
+       wide (nmosi.d), so the well's outline is (a + 2.48 um) x (b + 2.48 um). A 2.0 um x 3.0 um box of four
+       thick NMOS (6.0 um2) grows to 4.48 um x 5.48 um (24.6 um2), 18.6 um2 more. Outside the ring, nBuLay keeps
+       2.2 um from an NWell of another net (NBL.d, against 1.80 um between plain NWells, NW.b1) and 1.0 um from
+       unrelated N+ Activ (NBL.e); a ring on VDDH that merges with the cell's VDDH island costs nothing more on
+       that side. This is a hand calculation from the rule values; no isolated PWell is drawn.
      - high
-     - The report's second stage is not drawn. One candidate was named here: a second stage of the other
-       polarity (thick PMOS inputs at VDDH gated from the first stage's high-side nodes, a thin NMOS latch at VSS,
-       and VDD-gated protection on both sides). It is not the report's converter, so it got its own review, D24
-       to D29, which changed its low side.
+     - lsupprot_x1 took another second stage, before the isolated PWell was weighed: thick PMOS inputs at VDDH
+       gated from the first stage's high-side nodes, a thin NMOS latch at VSS, and VDD-gated protection on both
+       sides. It is not the report's converter, so it got its own review, D24 to D29, which changed its low
+       side. The report's own second stage in an isolated PWell is weighed in the up-shifter core study
+       (candidate report2, D37).
      - This reading, then D24 to D29.
 
 levelblock against the plan
@@ -381,10 +393,11 @@ We placed and routed the central block (doc/block.rst) and read the places where
        The level check judges the routed netlist whatever the flow did.
      - `make level-check` on the block. The fault vddh_into_kit_gate must fail it.
    * - D22
-     - The level check skips supply nets whole, so a kit input tied straight to VDDH passes.
+     - The level check skipped supply nets whole, so a kit input tied straight to VDDH passed.
      - medium
-     - None yet. The routed netlist carries no supply connections, so the block cannot show such a tie.
-     - tests/test_levelcheck.py, a strict expected failure.
+     - A signal pin on a supply net is judged at that supply's level, VSS at any level; an output on a supply
+       fails. The routed netlist carries no supply connections, so the block cannot show such a tie.
+     - tests/test_levelcheck.py: the VDDH tie fails, the VDD and VSS ties pass.
    * - D23
      - lsupprot_x1 was missing from the block while it was not drawn (D18).
      - medium
@@ -394,8 +407,9 @@ We placed and routed the central block (doc/block.rst) and read the places where
 lsupprot_x1's second stage, a change to the plan
 -------------------------------------------------
 
-D18 left lsupprot_x1 waiting for a second stage that fits the twin well. We take the candidate it named, thick
-PMOS inputs on VDDH gated from the first stage's latch nodes, and change how its low side is driven. The cell
+D18 left lsupprot_x1 waiting for a second stage whose NMOS bodies stay on VSS; at the time we took the kit for a
+twin-well process, which it is not (D18 now gives the isolated PWell and its cost). We take the candidate it
+named, thick PMOS inputs on VDDH gated from the first stage's latch nodes, and change how its low side is driven. The cell
 (doc/lsupprot_x1.rst) keeps lsup_x1's first stage and stacked output. Its second stage is:
 
 - MPS1 and MPS2, thick PMOS sourced at VDDH with their gates on u2 and u1, which swing only between VDD +
@@ -421,6 +435,8 @@ fF over 120 ns. Those study netlists are not committed. The drawn cell's figures
      - test or run that covers it
    * - D24
      - The D18 candidate with a cross-coupled thin NMOS pair as the second stage's only pull-down does not work.
+       (The pair sits in the substrate at VSS by choice; an isolated PWell would let the report's own stage
+       stand instead, at the cost D18 gives, and the core study weighs that as report2.)
        The pair's gates reach at most VDD - Vtn,hv, about 0.6 V to 0.8 V in DC. At 0.5 um / 0.13 um the pair
        holds against MPS and the stage never flips (13 uA from VDDH at typ). At 0.15 um / 1.0 um it flips,
        but e1 then falls through the weak pair and X rises 22 ns to 52 ns after A at typ and slow.

@@ -66,10 +66,32 @@ The operating points run at reltol 1e-6 and abstol 1e-15, because at ngspice's d
 by a few fA stops up to 0.2 V short of its converged level at the cold corner (D31 of doc/design_review.rst).
 iclevelshift/threshold.py does the sweeps, tests/test_threshold.py checks them.
 
-Note that the constant-current threshold of a 10 um x 0.45 um sg13_hv_nmos is 0.6175 V at the typical corner and
-27 C, below the process specification's window of 0.63 V to 0.77 V. The specification defines its threshold by the
-tangent at the steepest point, which gives 0.7008 V. The window test of the NMOS by our criterion is a listed miss
-in tests/test_threshold.py.
+Two thresholds are in use, and they differ. The bounds use the constant-current threshold above. The check of
+the sweeps against the process specification's windows (0.63 V to 0.77 V for a 10 um x 0.45 um sg13_hv_nmos,
+-0.71 V to -0.59 V for a 10 um x 0.4 um sg13_hv_pmos, typical corner, 27 C) uses the specification's own method,
+for which those windows are defined (SG13G2 Process Specification, Attachment A, A.a2): \|Vds\| 0.1 V, Vbs 0,
+the gate intercept of the steepest tangent of the transfer curve, found by linear regression over 10 mV either
+side of the steepest point, less \|Vds\| / 2. ``threshold.window_check`` extracts it from the same sweep as the
+constant-current threshold. In the run of tests/test_threshold.py:
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - 100 nA x W/L
+     - A.a2
+     - window
+   * - sg13_hv_nmos 10 um x 0.45 um
+     - 0.6175 V
+     - 0.7008 V
+     - 0.63 V to 0.77 V
+   * - sg13_hv_pmos 10 um x 0.4 um
+     - -0.6351 V
+     - -0.6503 V
+     - -0.71 V to -0.59 V
+
+The NMOS constant-current threshold lies below the window; that is not a miss, since the window is not defined
+for it.
 
 Highest VDDH
 ------------

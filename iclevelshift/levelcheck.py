@@ -13,6 +13,8 @@ KIT_PREFIX = "sg13g2_"
 KIT_LEVEL = "VDD"
 CONSTANT_LEVEL = "VDD"          # the kit's tie cells sit on VDD
 SUPPLIES = {"VDD", "VDDH", "VSS"}
+# A signal pin tied to a supply sees that supply's level; VSS is a low at every level.
+SUPPLY_LEVELS = {"VDD": "VDD", "VDDH": "VDDH", "VSS": None}
 KIT_SUPPLIES = {"VDD", "VSS"}
 DIRECTIONS = {"input", "output", "inout"}
 
@@ -521,14 +523,31 @@ def check_net(net, result):
             result.mismatches.append(f"net {name}: driver {end_text(driver)}, load {end_text(load)}")
 
 
+def check_supply_net(net, result):
+    """A net that holds a supply: each signal pin on it is tied to that supply, so a load must be at the
+    supply's level (any level on VSS), and nothing else may drive it."""
+    supplies = sorted({key[0] for key in net.keys if is_supply(key)})
+    name = supplies[0]
+    if len(supplies) > 1:
+        result.problems.append(f"net {name}: supplies {', '.join(supplies)} are joined")
+        return
+    for driver in net.drivers:
+        result.problems.append(f"net {name}: {end_text(driver)} drives the supply")
+    level = SUPPLY_LEVELS[name]
+    for load in net.loads:
+        if level is not None and load.level != level:
+            result.mismatches.append(f"net {name}: tied to supply {name}, load {end_text(load)}")
+
+
 def check(netlist, levels, library):
     result = Result()
     for net in build_nets(netlist, levels, library, result.problems):
-        if any(is_supply(key) for key in net.keys):
-            continue
         result.nets += 1
         result.loads += len(net.loads)
-        check_net(net, result)
+        if any(is_supply(key) for key in net.keys):
+            check_supply_net(net, result)
+        else:
+            check_net(net, result)
     return result
 
 

@@ -14,9 +14,18 @@ SLOPE_LOW = 1e-3
 SLOPE_HIGH = 1e-1
 
 # The process specification reads the threshold as the gate intercept of the steepest tangent, less
-# |Vds|/2, which lies some 80 mV above the constant-current threshold on a short thick NMOS. It is
-# used only to check the sweeps against the spec's windows.
+# |Vds|/2 (SG13G2 Process Specification, Attachment A, A.a2), which lies some 80 mV above the
+# constant-current threshold on a short thick NMOS. It is used only to check the sweeps against the
+# specification's windows; the bounds keep the constant-current threshold.
 TANGENT_SPAN = 0.01  # V either side of the steepest point, for the regression
+
+# Windows of the process specification at 27 C and the typical corner, for its own method, by model
+# and size (W um, L um).
+WINDOWS = {
+    ("sg13_hv_nmos", 10, 0.45): (0.63, 0.77),
+    ("sg13_hv_pmos", 10, 0.4): (-0.71, -0.59),
+}
+WINDOW_TEMPERATURE = 27  # C
 
 # GATE SWEEP
 # Vgs runs from slightly negative to past the highest threshold under body bias. The 1 mV step with
@@ -195,27 +204,56 @@ def threshold(curve):
 
 
 def extrapolated_threshold(curve):
-    """Threshold as the process specification defines it, signed as threshold() is."""
+    """Threshold as the process specification defines it (Attachment A, A.a2), signed as threshold() is: the
+    gate intercept of the steepest tangent of the transfer curve at |Vds| 0.1 V, less |Vds| / 2. The tangent is
+    a least-squares line through the points within TANGENT_SPAN of the steepest one."""
     at_threshold_vds(curve)
-    drive = curve.drive
-    current = curve.current
+    where = f"{curve.model} at Vsb {curve.vsb:g} V"
+    drive = [finite(f"{where}: drive", value) for value in curve.drive]
+    current = [finite(f"{where}: current", value) for value in curve.current]
+    if len(drive) != len(current):
+        raise ThresholdError(f"{where}: {len(drive)} drive points against {len(current)} currents")
+    if len(drive) < 3 or any(following <= value for value, following in zip(drive, drive[1:])):
+        raise ThresholdError(f"{where}: the drive does not rise through at least three points")
+    if max(current) < curve.icrit:
+        raise ThresholdError(f"{where}: never turns on, current stays below {curve.icrit:.3g} A "
+                             f"up to {drive[-1]:g} V")
+
     gain = [(current[index + 1] - current[index - 1]) / (drive[index + 1] - drive[index - 1])
             for index in range(1, len(drive) - 1)]
     steepest = max(range(len(gain)), key=gain.__getitem__) + 1
-    span = round(TANGENT_SPAN / DRIVE_STEP)
-    if steepest - span < 0 or steepest + span >= len(drive):
-        raise ThresholdError(f"{curve.model}: steepest point at {drive[steepest]:g} V is at the end of the sweep")
+    centre = drive[steepest]
+    if centre - TANGENT_SPAN < drive[0] or centre + TANGENT_SPAN > drive[-1]:
+        raise ThresholdError(f"{where}: steepest point at {centre:g} V is at the end of the sweep")
+    if current[steepest] < curve.icrit:
+        raise ThresholdError(f"{where}: steepest point at {centre:g} V lies below {curve.icrit:.3g} A, "
+                             "so the device does not turn on")
 
     # least-squares line through the points around the steepest one
-    points = list(zip(drive[steepest - span:steepest + span + 1], current[steepest - span:steepest + span + 1]))
+    points = [(x, y) for x, y in zip(drive, current) if abs(x - centre) <= TANGENT_SPAN + 1e-12]
+    if len(points) < 3:
+        raise ThresholdError(f"{where}: {len(points)} points within {TANGENT_SPAN} V of the steepest one")
     mean_drive = sum(x for x, _ in points) / len(points)
     mean_current = sum(y for _, y in points) / len(points)
     spread = sum((x - mean_drive) ** 2 for x, _ in points)
     tangent = sum((x - mean_drive) * (y - mean_current) for x, y in points) / spread
     if tangent <= 0:
-        raise ThresholdError(f"{curve.model}: drain current does not rise with the gate")
+        raise ThresholdError(f"{where}: drain current does not rise with the gate")
     intercept = mean_drive - mean_current / tangent
     return curve.polarity * (intercept - curve.vds / 2)
+
+
+def window_check(curve, window):
+    """Threshold by the specification's own method, which its windows are defined for. Raises ThresholdError
+    when it lies outside window (low, high), signed as threshold() is."""
+    low, high = (finite("window edge", edge) for edge in window)
+    if low >= high:
+        raise ThresholdError(f"window {low:g} V to {high:g} V is empty")
+    value = extrapolated_threshold(curve)
+    if not low <= value <= high:
+        raise ThresholdError(f"{curve.model} {curve.width_um:g} um x {curve.length_um:g} um: threshold "
+                             f"{value:.4f} V by A.a2 outside the window {low:g} V to {high:g} V")
+    return value
 
 
 def slope(curve):

@@ -154,12 +154,44 @@ def test_supply_pins_and_nets_are_skipped(library, tmp_path):
     assert check_body(tmp_path, library, body, module_header(outputs=("y", "y_h"))).passed
 
 
-# Listed miss: supply nets are skipped whole, so a kit input tied straight to VDDH is not judged. The routed
-# netlist carries no supply connections, so the block cannot show one, but a netlist that does must fail.
-@pytest.mark.xfail(strict=True, reason="signal pins on supply nets are not judged")
+# A signal pin tied straight to a supply is judged at that supply's level; VSS is a low at any level.
+
 def test_kit_input_tied_to_vddh_fails(library, tmp_path):
     body = " sg13g2_inv_1 inv (.A(VDDH), .Y(y));\n"
-    assert not check_body(tmp_path, library, body).passed
+    result = check_body(tmp_path, library, body)
+    assert result.mismatches == ["net VDDH: tied to supply VDDH, load inv/A at VDD"]
+    assert not result.passed
+
+
+@pytest.mark.parametrize("supply", ("VDD", "VSS"))
+def test_kit_input_tied_to_vdd_or_vss_passes(library, tmp_path, supply):
+    body = f" sg13g2_nand2_1 gate (.A(a), .B({supply}), .Y(y));\n"
+    result = check_body(tmp_path, library, body)
+    assert result.passed, result.problems + result.mismatches
+    assert (result.nets, result.loads) == (3, 3)
+
+
+def test_vddh_level_input_tied_to_vdd_fails(library, tmp_path):
+    body = " lsdn_x1 dn (.A(VDD), .X(y));\n"
+    result = check_body(tmp_path, library, body)
+    assert result.mismatches == ["net VDD: tied to supply VDD, load dn/A at VDDH"]
+
+
+def test_vddh_level_input_tied_to_vddh_or_vss_passes(library, tmp_path):
+    body = " lsdn_x1 dn (.A(VDDH), .X(y));\n lsdn_x1 dn2 (.A(VSS), .X(out));\n"
+    assert check_body(tmp_path, library, body, module_header(outputs=("y", "out"))).passed
+
+
+def test_output_driving_a_supply_fails(library, tmp_path):
+    body = " sg13g2_buf_1 buf (.A(a), .X(VDD));\n sg13g2_buf_1 out (.A(a), .X(y));\n"
+    result = check_body(tmp_path, library, body)
+    assert result.problems == ["net VDD: buf/X at VDD drives the supply"]
+
+
+def test_joined_supplies_fail(library, tmp_path):
+    body = " assign VDD = VDDH;\n sg13g2_buf_1 buf (.A(a), .X(y));\n"
+    result = check_body(tmp_path, library, body)
+    assert result.problems == ["net VDD: supplies VDD, VDDH are joined"]
 
 
 def test_kit_cell_vddh_pin_fails(library, tmp_path):

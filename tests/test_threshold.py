@@ -11,9 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "iclevelshiftcells.toml"
 
 # PROCESS WINDOWS
-# Thresholds of the process specification at 27 C, by its own extrapolated definition.
-NMOS_WINDOW = (0.63, 0.77)     # sg13_hv_nmos 10 um x 0.45 um
-PMOS_WINDOW = (-0.71, -0.59)   # sg13_hv_pmos 10 um x 0.4 um
+# Thresholds of the process specification at 27 C, by its own method (Attachment A, A.a2).
+NMOS_WINDOW = threshold.WINDOWS["sg13_hv_nmos", 10, 0.45]
+PMOS_WINDOW = threshold.WINDOWS["sg13_hv_pmos", 10, 0.4]
 NMOS_SLOPE_WINDOW = (0.072, 0.096)
 NMOS_DIBL_WINDOW = (0.0, 0.030)
 NMOS_OFF_PER_UM = 1e-11        # A/um at |Vds| 3.3 V
@@ -22,7 +22,7 @@ NMOS_OFF_PER_UM = 1e-11        # A/um at |Vds| 3.3 V
 @pytest.fixture(scope="module")
 def header():
     typical = next(corner for corner in spice.load_corners(CONFIG) if corner["process"] == "tt")
-    return spice.header(dict(typical, temp=27))
+    return spice.header(dict(typical, temp=threshold.WINDOW_TEMPERATURE))
 
 
 @pytest.fixture(scope="module")
@@ -42,37 +42,113 @@ def made_up_sweep(floor):
     return Sweep("nokit_nmos", 1.0, 1.0, 0.0, 0.1, drive, current)
 
 
+def step_sweep(steps, model="nokit_nmos", start=0.0, stop=3.0):
+    """Made-up transfer curve at |Vds| 0.1 V and W/L 1: a sum of erf steps (height A, centre V, width s),
+    each with its steepest point at V, slope A / (s sqrt(pi)) and current there half its height above
+    the steps below it."""
+    count = round((stop - start) / 0.001) + 1
+    drive = tuple(start + index * 0.001 for index in range(count))
+    current = tuple(sum(height * (1 + math.erf((value - centre) / width)) / 2 for height, centre, width in steps)
+                    for value in drive)
+    return Sweep(model, 1.0, 1.0, 0.0, 0.1, drive, current)
+
+
+def hand_threshold(centre, width, below, height):
+    # intercept of the tangent at the steepest point, less |Vds| / 2
+    current = below + height / 2
+    gain = height / (width * math.sqrt(math.pi))
+    return centre - current / gain - 0.05
+
+
 # THRESHOLDS AGAINST THE SPEC
 
 def test_hv_nmos_threshold_in_process_window(nmos):
-    value = threshold.extrapolated_threshold(nmos)
-    assert NMOS_WINDOW[0] <= value <= NMOS_WINDOW[1], f"sg13_hv_nmos Vt {value:.4f} V"
+    value = threshold.window_check(nmos, NMOS_WINDOW)
+    assert value == pytest.approx(0.701, abs=0.002), f"sg13_hv_nmos Vt {value:.4f} V by A.a2"
 
 
 def test_hv_pmos_threshold_in_process_window(pmos):
-    value = threshold.extrapolated_threshold(pmos)
-    assert PMOS_WINDOW[0] <= value <= PMOS_WINDOW[1], f"sg13_hv_pmos Vt {value:.4f} V"
+    value = threshold.window_check(pmos, PMOS_WINDOW)
+    assert value == pytest.approx(-0.650, abs=0.002), f"sg13_hv_pmos Vt {value:.4f} V by A.a2"
 
 
-@pytest.mark.xfail(strict=True, reason="by 100 nA x W/L at 0.1 V the 10 um x 0.45 um sg13_hv_nmos measures 0.6175 V, "
-                                       "below the window, which the specification defines by the tangent method")
-def test_hv_nmos_constant_current_threshold_in_process_window(nmos):
-    value = threshold.threshold(nmos)
-    assert NMOS_WINDOW[0] <= value <= NMOS_WINDOW[1], f"sg13_hv_nmos Vt {value:.4f} V"
-
-
-def test_hv_pmos_constant_current_threshold_in_process_window(pmos):
-    value = threshold.threshold(pmos)
-    assert PMOS_WINDOW[0] <= value <= PMOS_WINDOW[1], f"sg13_hv_pmos Vt {value:.4f} V"
-
-
-def test_constant_current_threshold_near_spec_value(nmos, pmos):
+def test_constant_current_threshold_sits_below_the_windows_method(nmos, pmos):
+    # The bounds use 100 nA x W/L, which the windows are not defined for: 0.6175 V and -0.635 V at typ.
+    assert threshold.threshold(nmos) == pytest.approx(0.6175, abs=0.002)
+    assert threshold.threshold(pmos) == pytest.approx(-0.635, abs=0.002)
     for curve in (nmos, pmos):
-        constant = threshold.threshold(curve)
-        extrapolated = threshold.extrapolated_threshold(curve)
-        assert constant * curve.polarity > 0, f"{curve.model}: Vt {constant:.4f} V has the wrong sign"
-        assert abs(constant - extrapolated) < 0.1, \
-            f"{curve.model}: Vt {constant:.4f} V by current, {extrapolated:.4f} V by tangent"
+        constant = abs(threshold.threshold(curve))
+        extrapolated = abs(threshold.extrapolated_threshold(curve))
+        assert 0 < constant < extrapolated < constant + 0.1, \
+            f"{curve.model}: |Vt| {constant:.4f} V by current, {extrapolated:.4f} V by A.a2"
+
+
+# A.A2 EXTRACTION ON MADE-UP CURVES
+
+def test_extraction_hand_calculation():
+    curve = step_sweep([(10e-6, 1.2, 0.3)])
+    assert threshold.extrapolated_threshold(curve) == pytest.approx(hand_threshold(1.2, 0.3, 0.0, 10e-6), abs=5e-4)
+
+
+def test_extraction_of_a_pmos_is_negative():
+    curve = step_sweep([(10e-6, 1.2, 0.3)], model="nokit_pmos")
+    assert threshold.extrapolated_threshold(curve) == pytest.approx(-hand_threshold(1.2, 0.3, 0.0, 10e-6),
+                                                                    abs=5e-4)
+
+
+@pytest.mark.parametrize("first, second", ((10e-6, 2e-6), (2e-6, 10e-6)))
+def test_steepest_step_is_found_on_either_side(first, second):
+    curve = step_sweep([(first, 0.8, 0.1), (second, 2.0, 0.1)])
+    expected = hand_threshold(0.8, 0.1, 0.0, first) if first > second else hand_threshold(2.0, 0.1, first, second)
+    assert threshold.extrapolated_threshold(curve) == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("edge, side, passes", (
+    (0, -1, False), (0, +1, True), (1, -1, True), (1, +1, False)))
+def test_window_edges(edge, side, passes):
+    # a curve whose A.a2 threshold lies 2 mV inside or outside one edge of the NMOS window
+    target = NMOS_WINDOW[edge] + side * 0.002
+    centre = target + 0.05 + 0.3 * math.sqrt(math.pi) / 2
+    curve = step_sweep([(10e-6, centre, 0.3)])
+    if passes:
+        assert threshold.window_check(curve, NMOS_WINDOW) == pytest.approx(target, abs=5e-4)
+    else:
+        with pytest.raises(ThresholdError, match="outside the window"):
+            threshold.window_check(curve, NMOS_WINDOW)
+
+
+def test_sweep_that_never_turns_on_fails():
+    curve = made_up_sweep(1e-22)
+    with pytest.raises(ThresholdError, match="never turns on"):
+        threshold.extrapolated_threshold(curve)
+
+
+def test_flat_sweep_fails():
+    curve = Sweep("nokit_nmos", 1.0, 1.0, 0.0, 0.1, (0.0, 0.5, 1.0, 1.5), (1e-6,) * 4)
+    with pytest.raises(ThresholdError):
+        threshold.extrapolated_threshold(curve)
+
+
+def test_steepest_point_at_the_end_of_the_sweep_fails():
+    # still steepening at the top of the sweep
+    curve = step_sweep([(10e-6, 3.2, 0.3)])
+    with pytest.raises(ThresholdError, match="end of the sweep"):
+        threshold.extrapolated_threshold(curve)
+
+
+def test_garbled_sweep_fails():
+    good = step_sweep([(10e-6, 1.2, 0.3)])
+    broken = list(good.current)
+    broken[1200] = math.nan
+    with pytest.raises(ThresholdError):
+        threshold.extrapolated_threshold(Sweep(good.model, 1.0, 1.0, 0.0, 0.1, good.drive, tuple(broken)))
+    with pytest.raises(ThresholdError):
+        threshold.extrapolated_threshold(Sweep(good.model, 1.0, 1.0, 0.0, 0.1, good.drive, good.current[:-1]))
+
+
+def test_empty_window_fails():
+    with pytest.raises(ThresholdError, match="empty"):
+        threshold.window_check(step_sweep([(10e-6, 1.2, 0.3)]), (0.77, 0.63))
 
 
 def test_hv_nmos_slope_in_process_window(nmos):
