@@ -5,6 +5,7 @@ JOBS       ?= $(shell nproc)
 STRESS_JOBS ?= 2
 CHARACTERISE ?= $(PYTHON) -m iclevelshift.characterise
 STRESSCHECK ?= $(PYTHON) -m iclevelshift.stress
+DELAYRUN   ?= $(PYTHON) -m iclevelshift.delay
 CONFIG     := signoff/iclevelshiftcells.toml
 PDK_ROOT   ?= /opt/pdk
 BUILD      := build
@@ -29,13 +30,14 @@ SOURCES   := $(wildcard iclevelshift/*.py) cells/cells.toml
 CHAR_SRC  := $(addprefix iclevelshift/,characterise.py spice.py logic.py cells.py kit.py files.py) \
              cells/cells.toml $(wildcard signoff/*.toml)
 STRESS    := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/stress/$(corner)/%/stress.txt))
+DELAY     := $(CELLS:%=$(BUILD)/delay/$(TYPICAL)/%/figures.txt)
 SHEETS    := $(CELLS:%=$(BUILD)/datasheets/%.md)
 VIEWS     := $(GDS) $(LEF) $(EXTRACTED) $(LIBS) $(VERILOG) $(SHEETS)
 
 # An empty view can only be left from a broken write, so it is rebuilt even when newer than its sources.
 EMPTY     := $(filter $(VIEWS),$(shell find $(BUILD) -type f -empty 2>/dev/null))
 
-.PHONY: all build setup kit gds lef extract lib verilog stress datasheets views block level-check block-timing signoff \
+.PHONY: all build setup kit gds lef extract lib verilog stress delay datasheets views block level-check block-timing signoff \
         test clamp-test study lock clean FORCE
 .DELETE_ON_ERROR:
 
@@ -112,10 +114,18 @@ $(BUILD)/stress/%/stress.txt: $$(BUILD)/extracted/$$(notdir $$*).spice $(CHAR_SR
 	  --out-dir $(BUILD)/stress > $@.partial
 	mv $@.partial $@
 
+# The delay benches of the sign-off, run here at the typical corner for the same reason (iclevelshift.delay).
+delay: $(DELAY)
+
+$(BUILD)/delay/$(TYPICAL)/%/figures.txt: $(BUILD)/extracted/%.spice benches/delay_%.sp \
+                                         iclevelshift/delay.py iclevelshift/bench.py $(CHAR_SRC) | setup
+	$(DELAYRUN) $* --corner $(TYPICAL) --out-dir $(BUILD)/delay/$(TYPICAL)/$*
+
 datasheets: $(SHEETS)
 
 $(BUILD)/datasheets/%.md: $(LIBS) $(BUILD)/lef/%.lef $(BUILD)/gds/%.gds $(SOURCES) \
-                          $$(foreach corner,$(CORNERS),$(BUILD)/stress/$$(corner)/$$*/stress.txt) | setup
+                          $$(foreach corner,$(CORNERS),$(BUILD)/stress/$$(corner)/$$*/stress.txt) \
+                          $(BUILD)/delay/$(TYPICAL)/%/figures.txt | setup
 	$(PYTHON) -m iclevelshift.datasheet $* --out-dir $(BUILD)/datasheets
 
 # Copies the rebuilt views over the committed ones.

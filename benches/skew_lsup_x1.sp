@@ -1,45 +1,46 @@
-* lsup_x1 function and delay at a skewed supply pair, extracted netlist, 0.1 ns input slew, 10 fF load
+* lsup_x1 switching from the settled state at one supply pair, extracted netlist, 0.1 ns input slew, 10 fF load
 
-* The test fills in process, supply, high_supply and temperature with Python's string.Template before the run.
-.lib cornerMOSlv.lib mos_$process
-.lib cornerMOShv.lib mos_$process
-.include lsup_x1.spice
-
-.temp $temperature
-
-.param supply = $supply
-.param high_supply = $high_supply
+* Two cells start from their DC operating points, r with A low and f with A high, and each takes one edge of A at
+* t_edge. switched is 1 when X of r has passed 90 % of VDDH and X of f has passed 10 % of it, 10 ns after A's
+* edge, and 0 otherwise. Each cell has its own VDDH source, read at rest (t = 0) and at the judging time. Where an
+* edge never comes, its delay measure fails; the bench lists those in may_fail.
 .param slew = 0.1n
 * The slew is the 20 to 80 % time, so the full ramp is 0.1 ns / 0.6.
 .param ramp = {slew / 0.6}
-.param load = 10f
-.param a_rise = 1n
-.param a_fall = 41n
-.param stop = 81n
-.param high_end = {a_fall - 0.1n}
-.param low_end = {stop - 0.1n}
-.param settle = 2n
+.param t_edge = 1n
+.param window = 10n
+.param t_judge = {t_edge + ramp / 2 + window}
+.param stop = {t_judge + 0.1n}
 
-* SUPPLIES AND INPUT
-Vvdd VDD 0 {supply}
-Vvddh VDDH 0 {high_supply}
+* SUPPLIES AND INPUTS
+Vvdd VDD 0 {vdd}
 Vvss VSS 0 0
-Va A 0 pwl(0 0 {a_rise} 0 {a_rise + ramp} {supply} {a_fall} {supply} {a_fall + ramp} 0)
+Vhr hr 0 {vddh}
+Vhf hf 0 {vddh}
+Vup up 0 pwl(0 0 {t_edge} 0 {t_edge + ramp} {vdd})
+Vdn dn 0 pwl(0 {vdd} {t_edge} {vdd} {t_edge + ramp} 0)
 
-* CELL AND LOAD
-Xdut X A VDD VDDH VSS lsup_x1
-Cload X 0 {load}
+* CELLS AND LOADS
+Xr xr up VDD hr VSS lsup_x1
+Cr xr 0 10f
+Xf xf dn VDD hf VSS lsup_x1
+Cf xf 0 10f
 
 .tran 10p {stop}
 
-* A RISES, X RISES
-.meas tran delay_rise trig v(A) val={0.5 * supply} rise=1 targ v(X) val={0.5 * high_supply} rise=1
-.meas tran x_high find v(X) at={high_end}
-.meas tran i_high avg par('-i(Vvddh)') from={high_end - settle} to={high_end}
+* FUNCTION WITHIN 10 NS
+.meas tran x_rise_v find v(xr) at={t_judge}
+.meas tran x_fall_v find v(xf) at={t_judge}
+.meas tran switched param='(x_rise_v > 0.9 * vddh) * (x_fall_v < 0.1 * vddh)'
 
-* A FALLS, X FALLS
-.meas tran delay_fall trig v(A) val={0.5 * supply} fall=1 targ v(X) val={0.5 * high_supply} fall=1
-.meas tran x_low find v(X) at={low_end}
-.meas tran i_low avg par('-i(Vvddh)') from={low_end - settle} to={low_end}
+* VDDH CURRENT AT REST AND AT THE JUDGING TIME
+.meas tran i_low find par('-i(Vhr)') at=0
+.meas tran i_high find par('-i(Vhf)') at=0
+.meas tran i_rise_end find par('-i(Vhr)') at={t_judge}
+.meas tran i_fall_end find par('-i(Vhf)') at={t_judge}
+
+* DELAYS, WHERE THE EDGE COMES
+.meas tran delay_rise trig v(up) val={vdd / 2} rise=1 targ v(xr) val={vddh / 2} rise=1
+.meas tran delay_fall trig v(dn) val={vdd / 2} fall=1 targ v(xf) val={vddh / 2} fall=1
 
 .end

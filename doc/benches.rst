@@ -27,7 +27,9 @@ with margin at both (case C2). We expected the first pair to be the hard one, be
 three times the holding current of the slow corner against the same weak pull-down. The lsup_x1 runs
 (tests/test_skew.py) showed the opposite. Its latch PMOS gates swing only down to VDD + |Vtp| of the
 PMOS protection device, whose body sits on VDDH, so at VDD 1.32 V with VDDH 3.0 V they keep less than a threshold
-of overdrive and the latch does not flip at the typical and fast processes (doc/lsup_x1.rst).
+of overdrive and the latch does not flip at the typical and fast processes (doc/lsup_x1.rst). The skew benches now
+judge switching within 10 ns of A from the settled state; signoff runs them over both pairs and the corners'
+temperatures for the switch_range rows (doc/delay.rst).
 
 .. list-table::
    :header-rows: 1

@@ -614,3 +614,49 @@ tree and are not committed; where a fix is not made yet, the row stands in signo
      - low
      - None. The row binds at tt (6.0 %); the Liberty corners carry the rest.
      - ``make study``, biasgate2 at tt.
+
+Delay benches
+-------------
+
+We added the delay benches (doc/delay.rst), moved the skew benches into the sign-off for the switch_range rows,
+and read what their first runs showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - D38
+     - No row bounded a cell's delay: lsdn_x1 with its output pull-up at half width passed every check while its
+       rise into 100 fF went from 0.39 ns to 0.67 ns (our run of the patched cell).
+     - high
+     - The delay rows of the lock, each with its bench, and the fault lsdn_half_pullup, which must fail
+       lsdn_x1_drive.
+     - signoff faults, lsdn_half_pullup.
+   * - D39
+     - The skew benches took each edge 40 ns after the last, so a cell that flipped late passed: lsup_x1 and
+       lsupprot_x1 rose within 40 ns at ss 1.32 V / 3.0 V / 125 C, but not within 10 ns.
+     - medium
+     - Each edge starts from the DC operating point and is judged 10 ns after A, as switch_range asks; the two new
+       misses are listed with the others.
+     - tests/test_skew.py (six strict expected failures); signoff, switch_range at 36 points.
+   * - D40
+     - The up-shifters' Liberty energies come from the settled state, where the first core's fall takes 7.8 ns of
+       contention; at 50 MHz the fall comes 10 ns after a rise and draws far less. C x VDDH^2 plus the Liberty's
+       two edges gives 2.46 pJ a cycle for lsup_x1, the bench 0.68 pJ.
+     - medium
+     - None for the first core. The second core's schematic history is 6 % (make study), so its settled edges
+       should come close to the cycle; that is to be compared once it is drawn. The energy figure is checked on a
+       made-up cell by hand calculation instead.
+     - tests/test_delay.py, two strict expected failures (miss:energy_against_liberty).
+   * - D41
+     - The lock's delay rows speak of a 0.1 ns input slew, but the benches drive VDD-level inputs from
+       sg13g2_buf_1, as a block would, so the pin sees 0.017 ns to 0.029 ns.
+     - low
+     - The ramp of 0.1 ns drives the buffer's input; the datasheet and doc/delay.rst say so, and the Liberty
+       comparison reads the tables at the pin's own slew. lsdn_x1's A gets the 0.1 ns ramp itself.
+     - tests/test_delay.py, drawn cells against the Liberty.

@@ -3,10 +3,12 @@ import bisect
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
-from iclevelshift import files, liberty, spice
+from iclevelshift import delay, files, liberty, spice
 from iclevelshift.cells import CELLS_TOML, load_cell, shown_path
+from iclevelshift.delay import DelayError
 from iclevelshift.kit import STDCELL_LEF, STDCELL_LIBERTY, STDCELL_LIBERTY_DIR, KitError, kit_root
 from iclevelshift.liberty import LibertyError
 from iclevelshift.spice import SpiceError
@@ -46,6 +48,42 @@ def ordered_corners(config):
             raise DatasheetError(f"{config}: expected one {prefix} corner, found {len(named)}")
         ordered.append(corners[named[0]])
     return ordered
+
+
+def spec_rows(config):
+    """The [[spec]] rows of the configuration and its include, by figure: a list of (name, min, max, stretch)."""
+    rows = {}
+    seen = set()
+
+    def read(path):
+        path = Path(path)
+        if path in seen or not path.is_file():
+            raise DatasheetError(f"{shown_path(path)}: configuration not found or included twice")
+        seen.add(path)
+        table = tomllib.loads(path.read_text())
+        if "include" in table:
+            read(path.resolve().parent.parent / table["include"])
+        for row in table.get("spec", []):
+            if "figure" not in row or "name" not in row:
+                raise DatasheetError(f"{shown_path(path)}: a spec row without a name or figure")
+            rows.setdefault(row["figure"], []).append(
+                (row["name"], row.get("min"), row.get("max"), bool(row.get("stretch", False))))
+
+    read(config)
+    return rows
+
+
+def limit_text(rows):
+    """The binding limits of a figure's rows, as "at most 1.0"; stretch rows are left out."""
+    texts = []
+    for _, low, high, stretch in rows:
+        if stretch:
+            continue
+        if low is not None:
+            texts.append(f"at least {low:g}")
+        if high is not None:
+            texts.append(f"at most {high:g}")
+    return ", ".join(texts)
 
 
 def lef_size(path, macro):
@@ -330,6 +368,9 @@ def datasheet(name, cells_path, config, build, kit):
                                number(values.get("fall_power"), 4)))
     lines += table(("corner", "cell", "arc", "rail", "rising output (pJ)", "falling output (pJ)"), energy) + [""]
 
+    # DELAY BENCH
+    lines += delay_lines(name, nearest, config, build, typical)
+
     # STRESS
     lines += ["## Gate stress", "",
               f"Worst |Vgs|, |Vgd| and |Vgb| of each device type over the operating runs (both supplies up) and "
@@ -388,6 +429,43 @@ def datasheet(name, cells_path, config, build, kit):
     # TEMPLATE
     lines += template_lines(name, our_size[0])
     return "\n".join(lines).rstrip("\n") + "\n"
+
+
+# (figure, words, unit, the kit cell's figure and what it measures where it differs)
+DELAY_FIGURES = [
+    ("worst_10f_ns", "worst delay, 10 fF", "ns", "kit_worst_10f_ns", ""),
+    ("worst_100f_ns", "worst delay, 100 fF", "ns", "kit_worst_100f_ns", ""),
+    ("history_pct", "delay 10 ns after the opposite edge, change", "%", "kit_history_pct", ""),
+    ("iddh_static_na", "static VDDH current, larger state", "nA", "kit_idd_static_na", "VDD current"),
+    ("energy_pj", "VDDH energy of a 50 MHz cycle, 10 fF", "pJ", "kit_energy_pj", "VDD energy"),
+]
+
+
+def delay_lines(name, nearest, config, build, corner):
+    path = build / "delay" / corner / name / delay.FIGURES_FILE
+    try:
+        values = delay.read_figures(path, name)
+    except DelayError as problem:
+        raise DatasheetError(str(problem)) from problem
+    limits = spec_rows(config)
+    lines = ["## Delay bench", "",
+             f"At {corner}: benches/delay_{name}.sp, the deck that signoff runs, here run on the extracted "
+             f"netlist by `python -m iclevelshift.delay {name}` ({shown_path(path)}). A VDD-level input comes "
+             "from sg13g2_buf_1 on a 0.1 ns ramp, a VDDH-level input from a 0.1 ns ramp; the worst delay is the "
+             f"slowest rise or fall from any input, from each pin's own rail. {nearest} takes the same inputs "
+             "and loads in the same bench, from the kit's SPICE netlist, which has no wiring capacitance. Edges "
+             "start from the DC operating point. The limits are the specification's rows at this corner.", ""]
+    rows = []
+    for figure, words, unit, kit_figure, kit_words in DELAY_FIGURES:
+        if figure not in values:
+            continue
+        kit = number(values[kit_figure], 4 if unit == "pJ" else 3)
+        if kit_words:
+            kit += f" ({kit_words})"
+        rows.append((f"{words} ({unit})", number(values[figure], 4 if unit == "pJ" else 3), kit,
+                     limit_text(limits.get(f"delay_{name}.{figure}", []))))
+    lines += table(("figure", name, nearest, "limit"), rows) + [""]
+    return lines
 
 
 def template_lines(name, width):

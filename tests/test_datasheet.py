@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from iclevelshift import datasheet, liberty
+from iclevelshift import datasheet, delay, liberty
 from iclevelshift.datasheet import DatasheetError
 
 REPO = Path(__file__).resolve().parent.parent
@@ -48,7 +48,16 @@ def build(tmp_path):
     for corner in CORNERS:
         for cell in ("isoand_x1", "lsup_x1"):
             write_stress(root / "stress" / corner / cell)
+    for cell in ("isoand_x1", "lsup_x1"):
+        write_delay(root, cell)
     return root
+
+
+def write_delay(root, cell):
+    # made-up figures, each its own value
+    values = {name: 0.5 + index for index, name in enumerate(delay.figures_of(cell))}
+    delay.write_figures(root / "delay" / delay.CORNER / cell / delay.FIGURES_FILE, cell, delay.CORNER, values)
+    return values
 
 
 def run(build, tmp_path, cell, cells_toml=CELLS_TOML):
@@ -100,6 +109,43 @@ def test_leakage_follows_liberty_unit(build, tmp_path):
     [row] = [row for row in table_rows(text, "typ_1p20V_3p30V_25C") if row[1] == "lsup_x1" and len(row) == 3]
     leakage = float(liberty.read(path).one("cell", "lsup_x1").attributes["cell_leakage_power"])
     assert float(row[2]) == pytest.approx(leakage, rel=1e-3)
+
+
+# DELAY BENCH
+
+def test_delay_bench_figures_stand_beside_the_kit_cell(build, tmp_path):
+    values = write_delay(build, "lsup_x1")
+    assert run(build, tmp_path, "lsup_x1") == 0
+    text = (tmp_path / "sheets" / "lsup_x1.md").read_text()
+    [worst] = table_rows(text, "worst delay, 10 fF (ns)")
+    assert worst == ["worst delay, 10 fF (ns)", f"{values['worst_10f_ns']:.3f}", f"{values['kit_worst_10f_ns']:.3f}",
+                     "at most 1"]
+    [energy] = table_rows(text, "VDDH energy of a 50 MHz cycle, 10 fF (pJ)")
+    assert energy[1:3] == [f"{values['energy_pj']:.4f}", f"{values['kit_energy_pj']:.4f} (VDD energy)"]
+    assert energy[3] == "at most 0.5"
+
+
+def test_delay_bench_of_a_cell_without_vddh_has_no_up_shifter_rows(build, tmp_path):
+    assert run(build, tmp_path, "isoand_x1") == 0
+    text = (tmp_path / "sheets" / "isoand_x1.md").read_text()
+    assert table_rows(text, "worst delay, 100 fF (ns)")
+    assert not table_rows(text, "VDDH energy of a 50 MHz cycle, 10 fF (pJ)")
+
+
+def test_missing_delay_figures_fail(build, tmp_path):
+    (build / "delay" / delay.CORNER / "lsup_x1" / delay.FIGURES_FILE).unlink()
+    assert run(build, tmp_path, "lsup_x1") == 1
+
+
+def test_limit_text_leaves_out_stretch_rows():
+    rows = [("a", None, 1.0, False), ("b", None, 0.6, True), ("c", 1, None, False)]
+    assert datasheet.limit_text(rows) == "at most 1, at least 1"
+    assert datasheet.limit_text([]) == ""
+
+
+def test_spec_rows_read_the_include():
+    rows = datasheet.spec_rows(CONFIG)
+    assert [row[0] for row in rows["delay_lsup_x1.worst_10f_ns"]] == ["lsup_x1_delay", "lsup_x1_delay_below_levelup"]
 
 
 # INTERPOLATION

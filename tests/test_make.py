@@ -20,6 +20,7 @@ VIEW_FOLDERS = ("gds", "lef", "extracted", "lib", "verilog")
 FAKE_CHARACTERISER = f"{sys.executable} tests/fakechar.py"
 FAKE_FLOW = f"{sys.executable} tests/fakeflow.py"
 FAKE_STRESS = f"{sys.executable} tests/fakestress.py"
+FAKE_DELAY = f"{sys.executable} tests/fakedelay.py"
 
 # Stands in for signoff: logs every call with the build files then present, and writes the netlist
 # that `signoff extract` would.
@@ -74,6 +75,7 @@ def make_env(**changes):
     env["CHARACTERISE"] = FAKE_CHARACTERISER
     env["BLOCK_FLOW"] = FAKE_FLOW
     env["STRESSCHECK"] = FAKE_STRESS
+    env["DELAYRUN"] = FAKE_DELAY
     env.update(changes)
     return env
 

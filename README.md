@@ -10,7 +10,7 @@ a row template that reads its numbers from the kit's rule deck and cells.
 | isoand_x1 | X = A & !ISO | VDD, VSS | 1 (6 sites) | drawn, characterised; DRC, abutment, LVS, extraction, LEF, logic, Liberty and arcs pass |
 | lsup_x1 | X = A, VDD to VDDH | VDD, VDDH, VSS | 2 (21 sites) | drawn, characterised; DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs and stress pass; bound error missed at fast; slow (doc/lsup_x1.rst) |
 | lsdn_x1 | X = A, VDDH levels to VDD | VDD, VSS | 1 (15 sites) | drawn, characterised; DRC, abutment, LVS, extraction, LEF, logic, Liberty, arcs and stress pass |
-| lsupprot_x1 | X = A, VDD to VDDH, two stages | VDD, VDDH, VSS | 2 (26 sites) | drawn, characterised; DRC, abutment, LVS, extraction, LEF, logic, Liberty and stress pass; one arcs energy item stands as a tool: row; bound error missed at fast (doc/lsupprot_x1.rst) |
+| lsupprot_x1 | X = A, VDD to VDDH, two stages | VDD, VDDH, VSS | 2 (26 sites) | drawn, characterised; DRC, abutment, LVS, extraction, LEF, logic, Liberty and stress pass; one arcs energy item missed (a leakage-held node); bound error missed at fast; slow (doc/lsupprot_x1.rst) |
 
 signoff/pending lists every item that is still open.
 
@@ -35,9 +35,10 @@ characterisation. The writers write a temporary file and rename it into place, s
 sign-off holds equal to the build.
 
 `make datasheets` writes one page for each cell (build/datasheets, copied to doc/datasheets by `make views`)
-from the built Liberty, LEF and GDS, the kit's Liberty and LEF, and stress runs of `python -m iclevelshift.stress
-CELL --corner CORNER` in build/stress. The layout picture beside each page is rendered at build time and is not
-committed.
+from the built Liberty, LEF and GDS, the kit's Liberty and LEF, stress runs of `python -m iclevelshift.stress
+CELL --corner CORNER` in build/stress, and runs of each cell's delay bench at the typical corner, `python -m
+iclevelshift.delay CELL` in build/delay (`make delay`, doc/delay.rst). The layout picture beside each page is
+rendered at build time and is not committed.
 
 `make study` measures every candidate core in study/ at the 21 supply points of the up-shifter core study (the
 three corners, and VDD 1.32 V / VDDH 3.0 V and VDD 1.08 V / VDDH 3.6 V at each process and at -40, 25 and 125 C) on

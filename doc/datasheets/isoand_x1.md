@@ -84,6 +84,15 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states. Ene
 | fast_1p32V_3p60V_m40C | sg13g2_nor2b_1 | A to Y | all | 0.0029 | 0.0023 |
 | fast_1p32V_3p60V_m40C | sg13g2_nor2b_1 | B_N to Y | all | 0.0058 | 0.0028 |
 
+## Delay bench
+
+At typ_1p20V_3p30V_25C: benches/delay_isoand_x1.sp, the deck that signoff runs, here run on the extracted netlist by `python -m iclevelshift.delay isoand_x1` (build/delay/typ_1p20V_3p30V_25C/isoand_x1/figures.txt). A VDD-level input comes from sg13g2_buf_1 on a 0.1 ns ramp, a VDDH-level input from a 0.1 ns ramp; the worst delay is the slowest rise or fall from any input, from each pin's own rail. sg13g2_nor2b_1 takes the same inputs and loads in the same bench, from the kit's SPICE netlist, which has no wiring capacitance. Edges start from the DC operating point. The limits are the specification's rows at this corner.
+
+| figure | isoand_x1 | sg13g2_nor2b_1 | limit |
+| --- | --- | --- | --- |
+| worst delay, 10 fF (ns) | 0.120 | 0.129 | at most 0.2 |
+| worst delay, 100 fF (ns) | 0.637 | 0.646 | at most 0.8 |
+
 ## Gate stress
 
 Worst |Vgs|, |Vgd| and |Vgb| of each device type over the operating runs (both supplies up) and the sequencing runs, from build/stress/CORNER/isoand_x1/stress_devices.csv (`python -m iclevelshift.stress isoand_x1 --corner CORNER`).

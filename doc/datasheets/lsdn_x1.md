@@ -72,6 +72,15 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states. Ene
 | fast_1p32V_3p60V_m40C | lsdn_x1 | A to X | VDD | 0.0072 | 0.0179 |
 | fast_1p32V_3p60V_m40C | sg13g2_buf_1 | A to X | all | 0.0071 | 0.0071 |
 
+## Delay bench
+
+At typ_1p20V_3p30V_25C: benches/delay_lsdn_x1.sp, the deck that signoff runs, here run on the extracted netlist by `python -m iclevelshift.delay lsdn_x1` (build/delay/typ_1p20V_3p30V_25C/lsdn_x1/figures.txt). A VDD-level input comes from sg13g2_buf_1 on a 0.1 ns ramp, a VDDH-level input from a 0.1 ns ramp; the worst delay is the slowest rise or fall from any input, from each pin's own rail. sg13g2_buf_1 takes the same inputs and loads in the same bench, from the kit's SPICE netlist, which has no wiring capacitance. Edges start from the DC operating point. The limits are the specification's rows at this corner.
+
+| figure | lsdn_x1 | sg13g2_buf_1 | limit |
+| --- | --- | --- | --- |
+| worst delay, 10 fF (ns) | 0.225 | 0.106 | at most 0.3 |
+| worst delay, 100 fF (ns) | 0.426 | 0.355 | at most 0.5 |
+
 ## Gate stress
 
 Worst |Vgs|, |Vgd| and |Vgb| of each device type over the operating runs (both supplies up) and the sequencing runs, from build/stress/CORNER/lsdn_x1/stress_devices.csv (`python -m iclevelshift.stress lsdn_x1 --corner CORNER`).

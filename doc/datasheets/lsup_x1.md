@@ -10,7 +10,7 @@ The picture is rendered by KLayout from build/gds/lsup_x1.gds when the datasheet
 
 ## Known limits
 
-- lsup_x1 does not switch at VDD 1.32 V with VDDH 3.0 V at the tt and ff models, where u1 stops near 2.4 V and 3.8 uA to 9.7 uA flow from VDDH (case C2, tests/test_skew.py). It switches at VDD 1.08 V with VDDH 3.6 V at every process.
+- lsup_x1 does not complete both edges within 10 ns of A, from the settled state, at 18 of the 36 supply and temperature points of its switch_range row (signoff, bench skew_lsup_x1). At VDD 1.32 V with VDDH 3.0 V it does not rise within 10 ns at the tt, ss and ff models, with 2.7 uA to 9.8 uA from VDDH (case C2, tests/test_skew.py).
 
 ## Pins
 
@@ -78,6 +78,18 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states. Ene
 | fast_1p32V_3p60V_m40C | lsup_x1 | A to X | VDD | -0.0140 | 0.0238 |
 | fast_1p32V_3p60V_m40C | lsup_x1 | A to X | VDDH | 0.2813 | 2.2100 |
 | fast_1p32V_3p60V_m40C | sg13g2_buf_1 | A to X | all | 0.0071 | 0.0071 |
+
+## Delay bench
+
+At typ_1p20V_3p30V_25C: benches/delay_lsup_x1.sp, the deck that signoff runs, here run on the extracted netlist by `python -m iclevelshift.delay lsup_x1` (build/delay/typ_1p20V_3p30V_25C/lsup_x1/figures.txt). A VDD-level input comes from sg13g2_buf_1 on a 0.1 ns ramp, a VDDH-level input from a 0.1 ns ramp; the worst delay is the slowest rise or fall from any input, from each pin's own rail. sg13g2_buf_1 takes the same inputs and loads in the same bench, from the kit's SPICE netlist, which has no wiring capacitance. Edges start from the DC operating point. The limits are the specification's rows at this corner.
+
+| figure | lsup_x1 | sg13g2_buf_1 | limit |
+| --- | --- | --- | --- |
+| worst delay, 10 fF (ns) | 7.846 | 0.078 | at most 1 |
+| worst delay, 100 fF (ns) | 17.512 | 0.327 | at most 2.5 |
+| delay 10 ns after the opposite edge, change (%) | 91.203 | 0.000 | at most 10 |
+| static VDDH current, larger state (nA) | 0.030 | 0.090 (VDD current) | at most 10 |
+| VDDH energy of a 50 MHz cycle, 10 fF (pJ) | 0.6813 | 0.0261 (VDD energy) | at most 0.5 |
 
 ## Gate stress
 

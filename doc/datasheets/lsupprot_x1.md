@@ -10,7 +10,7 @@ The picture is rendered by KLayout from build/gds/lsupprot_x1.gds when the datas
 
 ## Known limits
 
-- lsupprot_x1 does not switch at VDD 1.32 V with VDDH 3.0 V at the tt and ff models, where its first stage does not flip and 2.7 uA to 22.6 uA flow from VDDH (case C2, tests/test_skew.py). It switches at VDD 1.08 V with VDDH 3.6 V at every process.
+- lsupprot_x1 does not complete both edges within 10 ns of A, from the settled state, at 17 of the 36 supply and temperature points of its switch_range row (signoff, bench skew_lsupprot_x1). At VDD 1.32 V with VDDH 3.0 V it does not rise within 10 ns at the tt, ss and ff models, with 5.7 uA to 22.7 uA from VDDH (case C2, tests/test_skew.py).
 - The fall energy depends on how far the leakage-held node e1 has drifted while A was high. The tables hold from the converged operating point. At the fast corner a start with e1 0.2 V lower takes 1.52 pJ in place of 0.89 pJ (doc/lsupprot_x1.rst).
 
 ## Pins
@@ -79,6 +79,18 @@ Leakage is the Liberty's cell_leakage_power, the mean over the input states. Ene
 | fast_1p32V_3p60V_m40C | lsupprot_x1 | A to X | VDD | -0.0139 | 0.0239 |
 | fast_1p32V_3p60V_m40C | lsupprot_x1 | A to X | VDDH | 0.5742 | 0.8389 |
 | fast_1p32V_3p60V_m40C | sg13g2_buf_1 | A to X | all | 0.0071 | 0.0071 |
+
+## Delay bench
+
+At typ_1p20V_3p30V_25C: benches/delay_lsupprot_x1.sp, the deck that signoff runs, here run on the extracted netlist by `python -m iclevelshift.delay lsupprot_x1` (build/delay/typ_1p20V_3p30V_25C/lsupprot_x1/figures.txt). A VDD-level input comes from sg13g2_buf_1 on a 0.1 ns ramp, a VDDH-level input from a 0.1 ns ramp; the worst delay is the slowest rise or fall from any input, from each pin's own rail. sg13g2_buf_1 takes the same inputs and loads in the same bench, from the kit's SPICE netlist, which has no wiring capacitance. Edges start from the DC operating point. The limits are the specification's rows at this corner.
+
+| figure | lsupprot_x1 | sg13g2_buf_1 | limit |
+| --- | --- | --- | --- |
+| worst delay, 10 fF (ns) | 8.617 | 0.078 | at most 1.5 |
+| worst delay, 100 fF (ns) | 17.720 | 0.327 | at most 3 |
+| delay 10 ns after the opposite edge, change (%) | 91.095 | 0.000 | at most 10 |
+| static VDDH current, larger state (nA) | 0.031 | 0.090 (VDD current) | at most 10 |
+| VDDH energy of a 50 MHz cycle, 10 fF (pJ) | 0.7260 | 0.0261 (VDD energy) | at most 0.5 |
 
 ## Gate stress
 
