@@ -106,6 +106,10 @@ simulation or a hand calculation, in tests/test_delay.py.
   0.0305 nA for lsup_x1, equal to four places.
 - The kit buffer's 50 MHz VDD energy against C x VDD^2 plus its Liberty's internal energy: 0.0261 pJ against
   0.0260 pJ.
+- The up-shifter bench against the core study's own decks (study/edges.sp, study/energy.sp) on biasgate2's
+  schematic wrapped as lsup_x1: 0.969 ns, 5.96 % history, 2.596 nA and 0.479 pJ from the bench
+  (``python -m iclevelshift.delay lsup_x1 --netlist``), against 0.9691 ns, 5.955 %, 2.596 nA and 0.479 pJ in the
+  study's table (doc/upshifter_study.rst). That run is not in the tests.
 - The up-shifters' energy against C x VDDH^2 plus our Liberty's internal energy of the two edges does not agree:
   0.68 pJ against 2.46 pJ for lsup_x1 and 0.73 pJ against 2.09 pJ for lsupprot_x1. The Liberty's edges start
   from the settled state, where the first core's fall takes 7.8 ns of contention, and at 50 MHz each fall comes

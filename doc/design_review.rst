@@ -614,6 +614,20 @@ tree and are not committed; where a fix is not made yet, the row stands in signo
      - low
      - None. The row binds at tt (6.0 %); the Liberty corners carry the rest.
      - ``make study``, biasgate2 at tt.
+   * - V9
+     - biasgate2 misses the drive row on its schematic: 3.62 ns rise into 100 fF at typ against 2.5 ns, found by
+       the sign-off's delay bench, which the study does not run.
+     - high
+     - None yet. A wider output stage costs area that V1 already lacks; the next core must be screened at 100 fF.
+     - signoff/pending study:second_core_drive; ``python -m iclevelshift.delay lsup_x1 --netlist`` on the
+       schematic (doc/upshifter_study.rst, area of the biasgate family).
+   * - V10
+     - No member of the biasgate family below 81 um2 of footprint meets the 1.0 ns delay row, because its latch
+       nodes swing only down to vb + \|Vtp\|, about 1.5 V. The smallest run at all 21 points, compact (55.6 um2),
+       gives 1.44 ns and misses both stress rows and the node shift.
+     - high
+     - The area row needs another core family; lsup_x1 is not redrawn on biasgate2.
+     - signoff/pending study:second_core_area; doc/upshifter_study.rst, area of the biasgate family.
 
 Delay benches
 -------------

@@ -110,6 +110,11 @@ Candidates
        VDDH while VDD is off, and the output pull-down gated from d1
      - 23 (14)
      - 119 um2 and two own NWells
+   * - compact
+     - biasgate2 cut to minimum devices: a thin NMOS reservoir on vb gated from vn in place of MCB, one keeper
+       between u1 and u2 and one from u1 to uo, vn switched to vb with VDD off
+     - 27 (16)
+     - 96 um2
    * - twostage
      - two cascaded biasgate stages, the second driven from the first stage's latch nodes and the input, for
        lsupprot_x1
@@ -365,6 +370,52 @@ changes, it passes the rating at VDDH 3.6 V (-0.055 V at fast) and takes 1.05 pJ
 report's own second stage in an isolated PWell after the same first stage, is slower (2.55 ns at tt, and no fall within 10 ns at ss with VDD 1.08 V / VDDH 3.6 V and -40 C) and
 costs an isolated PWell and two diode NWells. biasgate2's smaller leg and delayed pull-down are to be carried into
 both stages of twostage before it is drawn.
+
+Area of the biasgate family
+---------------------------
+
+biasgate2's estimate of 197 um2 is three times the 65 um2 row, so we looked for a smaller member of the family
+after the table above. The smallest that was run at all 21 points is compact (study/compact.spice), with a device
+footprint of 55.6 um2 and an estimate of 96 um2. Its run for this note (``python -m iclevelshift.study compact``,
+then ``--table``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - requirement
+     - compact
+   * - operating stress headroom
+     - -0.042 V at ff_1p08V_3p60V_125C (missed)
+   * - sequencing stress headroom
+     - -0.182 V at typ_1p20V_3p30V_25C (missed)
+   * - switches within 10 ns
+     - at every point
+   * - worst settled delay, tt
+     - 1.44 ns (missed)
+   * - delay 10 ns after the opposite edge, tt
+     - 9.45 %
+   * - DC node shift
+     - 0.073 V at ss_1p08V_3p60V_m40C (missed)
+   * - static VDDH current, tt
+     - 1.73 nA
+   * - VDDH energy of one 50 MHz cycle, tt
+     - 0.343 pJ
+
+Its reservoir is gated from vn, so it drags vb below VSS while VDD ramps down, which breaks the sequencing row; the
+minimum-width bias chain runs too little current at -40 C to pin p2. 28 more variants were screened at tt only
+(footprints of 47 um2 to 81 um2: biasgate2 without MCB, shared keepers, thin or thick reservoirs, sizing sweeps, no
+output stage, thin pull-downs under cascodes), and every one missed the 1.0 ns delay row, from 0.99 / 1.09 ns
+without MCB to 2.45 ns. Those screening netlists are not kept. The reason is the same in all of them. The latch and
+output PMOS gates swing only down to vb + \|Vtp\| with body effect, about 1.5 V, which leaves about 1 V of
+overdrive, and on each edge the latch stalls for 0.5 ns to 1 ns with both latch nodes near 1.8 V to 2.0 V while
+the protection source followers fight MPC. By this screen the family needs more than 81 um2 of footprint for the
+delay row, and a core whose latch nodes swing further is needed for 65 um2.
+
+The delay bench of the sign-off (benches/delay_lsup_x1.sp, ``python -m iclevelshift.delay lsup_x1 --netlist`` on
+each schematic wrapped as lsup_x1) also finds that biasgate2 misses the drive row, which the study does not run:
+3.62 ns rise into 100 fF at typ against 2.5 ns (2.21 ns fall). The same run gives 0.969 ns into 10 fF, 5.96 %
+history, 2.60 nA and 0.479 pJ, which agree with the study's figures for biasgate2 in the table above. compact
+rises into 100 fF in 6.22 ns.
 
 Changes to the architecture
 ---------------------------
