@@ -665,7 +665,7 @@ and read what their first runs showed.
      - medium
      - None for the first core. The second core's schematic history is 6 % (make study), so its settled edges
        should come close to the cycle; that is to be compared once it is drawn. The energy figure is checked on a
-       made-up cell by hand calculation instead.
+       held to a hand calculation on a made-up cell instead.
      - tests/test_delay.py, two strict expected failures (miss:energy_against_liberty).
    * - D41
      - The lock's delay rows speak of a 0.1 ns input slew, but the benches drive VDD-level inputs from

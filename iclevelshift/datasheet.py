@@ -3,12 +3,12 @@ import bisect
 import csv
 import re
 import sys
-import tomllib
 from pathlib import Path
 
-from iclevelshift import delay, files, liberty, spice
+from iclevelshift import delay, files, levels, liberty, spice
 from iclevelshift.cells import CELLS_TOML, load_cell, shown_path
 from iclevelshift.delay import DelayError
+from iclevelshift.levels import LevelError
 from iclevelshift.kit import STDCELL_LEF, STDCELL_LIBERTY, STDCELL_LIBERTY_DIR, KitError, kit_root
 from iclevelshift.liberty import LibertyError
 from iclevelshift.spice import SpiceError
@@ -52,24 +52,16 @@ def ordered_corners(config):
 
 def spec_rows(config):
     """The [[spec]] rows of the configuration and its include, by figure: a list of (name, min, max, stretch)."""
+    try:
+        tables = levels.spec_rows(config)
+    except LevelError as problem:
+        raise DatasheetError(str(problem)) from problem
     rows = {}
-    seen = set()
-
-    def read(path):
-        path = Path(path)
-        if path in seen or not path.is_file():
-            raise DatasheetError(f"{shown_path(path)}: configuration not found or included twice")
-        seen.add(path)
-        table = tomllib.loads(path.read_text())
-        if "include" in table:
-            read(path.resolve().parent.parent / table["include"])
-        for row in table.get("spec", []):
-            if "figure" not in row or "name" not in row:
-                raise DatasheetError(f"{shown_path(path)}: a spec row without a name or figure")
-            rows.setdefault(row["figure"], []).append(
-                (row["name"], row.get("min"), row.get("max"), bool(row.get("stretch", False))))
-
-    read(config)
+    for row in tables:
+        if "figure" not in row or "name" not in row:
+            raise DatasheetError(f"{shown_path(config)}: a spec row without a name or figure")
+        rows.setdefault(row["figure"], []).append(
+            (row["name"], row.get("min"), row.get("max"), bool(row.get("stretch", False))))
     return rows
 
 

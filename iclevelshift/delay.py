@@ -11,7 +11,7 @@ from iclevelshift.cells import shown_path
 from iclevelshift.kit import KitError
 from iclevelshift.spice import SpiceError
 
-CONFIG = Path("signoff/iclevelshiftcells.toml")
+CONFIG = bench.CONFIG
 BENCHES = Path("benches")
 BUILD = Path("build")
 CORNER = "typ_1p20V_3p30V_25C"

@@ -27,7 +27,8 @@ def _read_toml(path, what):
         raise LevelError(f"{shown_path(path)}: {problem}") from problem
 
 
-def _spec_rows(config_path):
+def spec_rows(config_path):
+    """The [[spec]] tables of a configuration and of the files it includes."""
     # Includes are followed as load_corners follows them, relative to the folder above signoff.
     rows = []
     seen = set()
@@ -99,7 +100,7 @@ def level_violations(cells_path=CELLS_TOML, limits_path=LIMITS):
     """Every pin whose stated voltage range reaches past its rail's range at the corners where the
     cell's operating stress row binds."""
     cells = _read_toml(cells_path, "cell table")
-    rows = _spec_rows(limits_path)
+    rows = spec_rows(limits_path)
     try:
         corners = {corner["name"]: corner for corner in spice.load_corners(limits_path)}
     except SpiceError as problem:
