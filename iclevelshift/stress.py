@@ -231,28 +231,22 @@ def supply_steps(volts):
 
 
 def sequencing_runs(cell, volts):
-    """Supplies ramped down and up in turn, with each input state held; with VDD at 0 V, every input on VDDH
-    also switched both ways at the smallest and largest slew and load."""
+    """Settled supply moves for a cell with VDDH. For a cell with inputs on VDDH instead, VDD ramped down and
+    up with each input state held, and with VDD at 0 V every such input switched both ways at the smallest and
+    largest slew and load."""
+    if "VDDH" in cell.supplies:
+        return settled_sequencing_runs(cell, volts)
     high_inputs = [pin for pin in cell.inputs if cell.levels[pin] != "VDD"]
     vdd_inputs = [pin for pin in cell.inputs if cell.levels[pin] == "VDD"]
-    if "VDDH" not in cell.supplies and not high_inputs:
+    if not high_inputs:
         return []
-    if "VDDH" in cell.supplies and high_inputs:
-        raise StressError(f"{cell.name}: a cell with both VDDH and inputs on it has no sequencing transients yet")
     runs = []
 
     # supply ramps
-    if "VDDH" in cell.supplies:
-        points = supply_steps(volts)
-        vddh_points = [(time, level) for time, _, level in points]
-    else:
-        points = [(time, vdd, volts[cell.levels[high_inputs[0]]]) for time, vdd, _ in supply_steps(volts)][:7]
-        vddh_points = None
+    points = [(time, vdd, volts[cell.levels[high_inputs[0]]]) for time, vdd, _ in supply_steps(volts)][:7]
     vdd_points = [(time, level) for time, level, _ in points]
     for state in logic.input_states(cell.inputs):
         sources = [f"vVDD VDD 0 {ramp(vdd_points)}"]
-        if vddh_points:
-            sources.append(f"vVDDH VDDH 0 {ramp(vddh_points)}")
         for pin, level in state.items():
             if pin in vdd_inputs:
                 # the driver's input follows VDD, so the input stays at its state while VDD is up
@@ -353,37 +347,81 @@ def read_stress(log, devices):
 
 # PROTECTED NODES
 
+# every cell's supplies, which no guard protects against
+RAILS = ("vdd", "vddh", "vss")
+
+
 @dataclass(frozen=True)
 class Protected:
     node: str
-    guard: Device               # the protection device, gate on VDD
+    guard: Device               # the protection device, gate on VDD or on a net made inside the cell
     far: str                    # its other terminal
     holders: tuple              # the devices that alone hold the node when the guard cuts off
-    kind: str                   # "nmos": the node rises to VDD - Vtn; "pmos": it falls to VDD + |Vtp|
+    kind: str                   # "nmos": the node rises to VG - Vtn; "pmos": it falls to VG + |Vtp|
+
+
+def guards(devices, ports):
+    """(guard, node, far) of every thick device gated on VDD or on a net that is not a port, from each end of its
+    channel that is not a port, towards an end that is not a rail. A diode-connected device is a bias, not a
+    guard."""
+    found = []
+    for device in devices:
+        if device.model not in ("sg13_hv_nmos", "sg13_hv_pmos"):
+            continue
+        if device.gate in ports and device.gate != "vdd":
+            continue
+        if device.gate in (device.drain, device.source):
+            continue
+        for node, far in ((device.source, device.drain), (device.drain, device.source)):
+            if node not in ports and far not in RAILS:
+                found.append((device, node, far))
+    return found
 
 
 def protected_nodes(devices, ports, high="vddh"):
-    """Sources of the thick devices gated on VDD: NMOS ones above a thin pull-down, PMOS ones below a PMOS
-    whose source is on high."""
+    """Nodes that a guard alone lets up or down: NMOS guards above thin pull-downs, PMOS guards below thick PMOS
+    whose source is on high. A node that any other device drives is not protected."""
+    found_guards = guards(devices, ports)
     found = []
-    for guard in devices:
-        if guard.gate != "vdd" or guard.model not in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            continue
-        for node, far in ((guard.source, guard.drain), (guard.drain, guard.source)):
-            if node in ports:
-                continue
-            if guard.model == "sg13_hv_nmos":
-                holders = tuple(device for device in devices if device is not guard
-                                and device.model == "sg13_lv_nmos" and node in (device.drain, device.source))
-                kind = "nmos"
-            else:
-                holders = tuple(device for device in devices if device is not guard
-                                and device.model == "sg13_hv_pmos" and node in (device.drain, device.source)
-                                and high in (device.drain, device.source))
-                kind = "pmos"
-            if holders:
-                found.append(Protected(node, guard, far, holders, kind))
+    for guard, node, far in found_guards:
+        if guard.model == "sg13_hv_nmos":
+            holders = tuple(device for device in devices if device is not guard
+                            and device.model == "sg13_lv_nmos" and node in (device.drain, device.source))
+            kind = "nmos"
+        else:
+            holders = tuple(device for device in devices if device is not guard
+                            and device.model == "sg13_hv_pmos" and node in (device.drain, device.source)
+                            and high in (device.drain, device.source))
+            kind = "pmos"
+        beside = [other for other, other_node, _ in found_guards if other_node == node and other.model == guard.model]
+        drivers = [device for device in devices if node in (device.drain, device.source)
+                   and device not in holders and device not in beside]
+        if holders and not drivers:
+            found.append(Protected(node, guard, far, holders, kind))
     return found
+
+
+def signal_nets(cell, devices):
+    """Nets an input can move, through a gate onto a channel or along a channel, never across a rail."""
+    rails = {supply.lower() for supply in cell.supplies}
+    reached = {pin.lower() for pin in cell.inputs}
+    grown = True
+    while grown:
+        grown = False
+        for device in devices:
+            ends = (device.drain, device.source)
+            if device.gate in reached or any(end in reached for end in ends):
+                for end in ends:
+                    if end not in rails and end not in reached:
+                        reached.add(end)
+                        grown = True
+    return reached
+
+
+def bias_nets(cell, devices, ports):
+    """Nets made inside the cell that no input can move, such as the gate nodes of the second core."""
+    signals = signal_nets(cell, devices)
+    return [net for net in nets_of(devices) if net not in signals and net not in ports]
 
 
 # Leakage-held nodes converge only at tight tolerances. At ngspice's default reltol of 1e-3 the operating point
@@ -411,6 +449,8 @@ def operating_point_deck(cell, header, netlist, volts, state, nets, ports, optio
 
 
 def read_nodes(log, nets):
+    if not Path(log).is_file():
+        raise StressError(f"{log}: no log")
     found = {}
     for line in Path(log).read_text(errors="replace").splitlines():
         match = re.match(r"^node (\S+) (\S+)$", line.strip())
@@ -425,6 +465,33 @@ def read_nodes(log, nets):
     return found
 
 
+def operating_points(cell, devices, ports, header, netlist, volts, run_dir, workers):
+    """DC level of every net in each static input state, by state name."""
+    nets = nets_of(devices)
+    jobs = {}
+    for state in logic.input_states(cell.inputs):
+        name = f"op_{characterise.state_text(state)}"
+        jobs[name] = (Path(run_dir) / name,
+                      operating_point_deck(cell, header, netlist, volts, state, nets, ports), [])
+    spice.run_all(jobs, workers)
+    return {name: read_nodes(folder / "deck.log", nets) for name, (folder, _, _) in jobs.items()}
+
+
+def gate_range(net, volts, states):
+    """Lowest and highest DC level of a gate net over the input states; a rail is at its own level."""
+    rails = {supply.lower(): level for supply, level in volts.items()}
+    if net in rails:
+        return rails[net], rails[net]
+    if not states:
+        raise StressError(f"no operating point gives the level of {net}")
+    levels = []
+    for state in states:
+        if net not in state:
+            raise StressError(f"no operating point for {net}")
+        levels.append(state[net])
+    return min(levels), max(levels)
+
+
 def holder_off(device, levels):
     """A holder counts as off when its gate sits within 0.1 V of its source (of either end for a PMOS)."""
     gate = levels[device.gate]
@@ -434,7 +501,7 @@ def holder_off(device, levels):
 
 
 class Bounds:
-    """Thresholds, slopes, DIBL and off currents from the kit's models, each run once."""
+    """Thresholds, slopes, DIBL and holding currents from the kit's models, each run once."""
 
     def __init__(self, header, run_dir):
         self.header = header
@@ -451,6 +518,7 @@ class Bounds:
         return self.sweeps[key]
 
     def off(self, device, levels):
+        """Drain current of a holder at its bias in the cell, off or, for a keeper, on."""
         self.count += 1
         gate, source, drain = levels[device.gate], levels[device.source], levels[device.drain]
         if device.model.endswith("_pmos"):
@@ -464,19 +532,19 @@ class Bounds:
                                      gate - source, max(drain - source, 1e-3), source - levels[device.body],
                                      self.run_dir / f"off{self.count}")
 
-    def solve(self, item, vdd, vddh):
-        """First-order bound of one protected node: VDD - Vtn(Vsb) or VDD + |Vtp(Vbs)|, body on vddh."""
+    def solve(self, item, gate, vddh):
+        """First-order bound of one protected node: VG - Vtn(Vsb) or VG + |Vtp(Vbs)|, body on vddh."""
         guard = item.guard
         if item.kind == "nmos":
-            return threshold.nmos_bound(vdd, lambda vsb: threshold.threshold(self.sweep(guard, vsb, 0.1)))
-        return threshold.pmos_bound(vdd, vddh, lambda vbs: threshold.threshold(self.sweep(guard, vbs, 0.1)))
+            return threshold.nmos_bound(gate, lambda vsb: threshold.threshold(self.sweep(guard, vsb, 0.1)))
+        return threshold.pmos_bound(gate, vddh, lambda vbs: threshold.threshold(self.sweep(guard, vbs, 0.1)))
 
-    def first_order(self, item, volts):
-        """First-order bound of one protected node at the supplies in volts."""
+    def first_order(self, item, volts, gate):
+        """First-order bound of one protected node at the supplies in volts, with the guard's gate at gate."""
         if item.kind == "pmos" and item.guard.body != "vddh":
             raise StressError(f"{item.guard.name}: PMOS protection with its body on {item.guard.body}, not on VDDH")
         try:
-            return self.solve(item, volts["VDD"], volts["VDDH"])
+            return self.solve(item, gate, volts["VDDH"])
         except threshold.AboveRail:
             # VDDH too low for the guard to conduct, so the node stays at VDDH
             return volts["VDDH"]
@@ -484,7 +552,8 @@ class Bounds:
     def bound(self, item, levels, volts):
         """First-order and extended bound of one protected node at the levels of one operating point."""
         guard = item.guard
-        first = self.solve(item, volts["VDD"], levels[guard.body])
+        gate = gate_range(guard.gate, volts, [levels])[0]
+        first = self.solve(item, gate, levels[guard.body])
         bias = first if item.kind == "nmos" else levels[guard.body] - first
         low = self.sweep(guard, bias, 0.1)
         vds = abs(levels[item.far] - levels[item.node])
@@ -497,35 +566,35 @@ class Bounds:
         return first, first + shift if item.kind == "nmos" else first - shift
 
 
-def bound_errors(cell, devices, ports, header, netlist, volts, run_dir, items, bounds):
-    """Largest distance of a leakage-held protected node from its extended and first-order bounds, with
-    one row per node and state."""
+def bound_errors(cell, devices, ports, header, netlist, volts, run_dir, items, bounds, workers=1):
+    """Rows (node, state, level, first-order bound, extended bound) of every protected node in each state where
+    its switching holders are off. Keepers gated on a bias net stay on and count in the holding current."""
     if not items:
         return None
-    nets = nets_of(devices)
+    keepers = set(bias_nets(cell, devices, ports))
     rows = []
-    for state in logic.input_states(cell.inputs):
-        name = f"op_{characterise.state_text(state)}"
-        folder = Path(run_dir) / name
-        spice.run_deck(folder, operating_point_deck(cell, header, netlist, volts, state, nets, ports), [])
-        levels = read_nodes(folder / "deck.log", nets)
+    for name, levels in operating_points(cell, devices, ports, header, netlist, volts, run_dir, workers).items():
         for item in items:
-            if not all(holder_off(holder, levels) for holder in item.holders):
+            if not all(holder_off(holder, levels) for holder in item.holders if holder.gate not in keepers):
                 continue
             first, extended = bounds.bound(item, levels, volts)
             rows.append((item.node, name, levels[item.node], first, extended))
     if not rows:
-        raise StressError(f"{cell.name}: no protected node is held by leakage in any input state")
+        raise StressError(f"{cell.name}: no protected node is left to its guard in any input state")
     return rows
 
 
 # VDDH,MAX
 # With VDD up, every net stays within a first-order range: rails at their level, VDD-level pins and nets
-# that only thin devices drive between 0 V and VDD, protected nodes on their side of the bound, and every
-# other net anywhere between 0 V and VDDH.
+# that only thin devices drive between 0 V and VDD, protected nodes on their side of the bound, bias nets
+# within their DC levels, and every other net anywhere between 0 V and VDDH.
 
-def first_order_ranges(cell, devices, ports, volts, items, bound_of):
-    """Lowest and highest level of every net of the cell, to first order, at the supplies in volts."""
+SWEEP_STEP = 0.1                # V, VDDH steps before the last one is halved down to the tolerance
+
+
+def first_order_ranges(cell, devices, ports, volts, items, bound_of, states=()):
+    """Lowest and highest level of every net of the cell, to first order, at the supplies in volts. states
+    holds each input state's DC levels at those supplies, for the bias nets."""
     ranges = {}
     for supply in cell.supplies:
         level = volts[supply]
@@ -539,18 +608,29 @@ def first_order_ranges(cell, devices, ports, volts, items, bound_of):
         protected.setdefault(item.node, item)
     vdd = volts["VDD"]
     high = max(volts.values())
-    nets = nets_of(devices)
-    for net in nets:
+    bias = bias_nets(cell, devices, ports)
+    nmos_guards = {}
+    for guard, node_name, _ in guards(devices, ports):
+        if guard.model == "sg13_hv_nmos":
+            nmos_guards.setdefault(node_name, []).append(guard)
+    for net in nets_of(devices):
         if net in ranges:
             continue
         if net in protected:
             item = protected[net]
             bound = bound_of(item)
-            ranges[net] = (0.0, min(bound, vdd)) if item.kind == "nmos" else (min(bound, high), high)
+            ranges[net] = (0.0, bound) if item.kind == "nmos" else (min(bound, high), high)
             continue
-        channel = [device for device in devices if net in (device.drain, device.source)]
+        if net in bias:
+            ranges[net] = gate_range(net, volts, states)
+            continue
+
+        # an NMOS guard lifts the node no higher than its own gate
+        lifted = nmos_guards.get(net, [])
+        channel = [device for device in devices if net in (device.drain, device.source) and device not in lifted]
         if channel and all(device.model.startswith("sg13_lv_") for device in channel) and net not in ports:
-            ranges[net] = (0.0, vdd)
+            ceiling = max([vdd] + [gate_range(guard.gate, volts, states)[1] for guard in lifted])
+            ranges[net] = (0.0, ceiling)
         else:
             ranges[net] = (0.0, high)
     return ranges
@@ -581,26 +661,49 @@ def tightest(devices, ranges):
     return best
 
 
-def vddh_max(cell, devices, ports, volts, items, bound_at, tolerance=1e-3):
-    """Highest VDDH at which every device stays within its rating with VDD up, to first order, by bisection.
-    bound_at(item, supplies) gives a protected node's first-order bound at those supplies. Returns (VDDH,
-    device, pair, volts) of the binding device at that VDDH."""
+def vddh_max(cell, devices, ports, volts, items, bound_at, operating=None, step=SWEEP_STEP, tolerance=1e-3):
+    """Highest VDDH at which every device stays within its rating with VDD up, to first order. VDDH rises from
+    VDD in steps until a device passes its rating, and the last step is then halved down to tolerance.
+    bound_at(item, supplies, gate) gives a protected node's first-order bound with the guard's gate at gate, and
+    operating(supplies) each input state's DC levels, for the gates and bias nets made inside the cell. Returns
+    (VDDH, device, pair, volts) of the binding device at that VDDH."""
     if "VDDH" not in volts:
         raise StressError(f"{cell.name}: no VDDH supply")
+    rails = {supply.lower() for supply in volts}
+    inner = bool(bias_nets(cell, devices, ports)) or any(guard.gate not in rails
+                                                         for guard, _, _ in guards(devices, ports))
+    if inner and operating is None:
+        raise StressError(f"{cell.name}: nets made inside the cell need operating points at each VDDH")
 
     def check(vddh):
         supplies = dict(volts, VDDH=vddh)
-        ranges = first_order_ranges(cell, devices, ports, supplies, items, lambda item: bound_at(item, supplies))
-        return tightest(devices, ranges)
+        states = list(operating(supplies).values()) if inner else []
 
-    low = volts["VDD"]
-    high = low + 2 * max(RATINGS[device.model][0] for device in devices)
-    found = check(low)
+        def bound_of(item):
+            low, high = gate_range(item.guard.gate, supplies, states)
+            return bound_at(item, supplies, high if item.kind == "nmos" else low)
+
+        return tightest(devices, first_order_ranges(cell, devices, ports, supplies, items, bound_of, states))
+
+    start = volts["VDD"]
+    top = start + 2 * max(RATINGS[device.model][0] for device in devices)
+    found = check(start)
     if found[0] < 0:
         raise StressError(f"{cell.name}: {found[1]} {found[2]} is past its rating at {found[3]:.4f} V even with "
                           f"VDDH at VDD")
-    if check(high)[0] >= 0:
-        raise StressError(f"{cell.name}: no device limits VDDH up to {high:.3f} V")
+
+    # rounded, so that a limit on the grid is found exactly
+    low = start
+    count = 1
+    while True:
+        high = round(min(start + count * step, top), 9)
+        result = check(high)
+        if result[0] < 0:
+            break
+        if high >= top:
+            raise StressError(f"{cell.name}: no device limits VDDH up to {top:.3f} V")
+        low, found = high, result
+        count += 1
     while high - low > tolerance:
         middle = (low + high) / 2
         result = check(middle)
@@ -732,10 +835,15 @@ def main(argv=None):
         write_table(run_dir / "stress_devices.csv", devices, operating, sequencing)
         items = protected_nodes(devices, ports)
         bounds = Bounds(header, run_dir / "bounds" / "threshold")
-        bound_rows = bound_errors(cell, devices, ports, header, netlist, volts, run_dir / "bounds", items, bounds)
+        bound_rows = bound_errors(cell, devices, ports, header, netlist, volts, run_dir / "bounds", items, bounds,
+                                  args.jobs)
         limit = None
         if "VDDH" in cell.supplies and items:
-            limit = vddh_max(cell, devices, ports, volts, items, bounds.first_order)
+            def levels_at(supplies):
+                return operating_points(cell, devices, ports, header, netlist, supplies, run_dir / "vddh_sweep",
+                                        args.jobs)
+
+            limit = vddh_max(cell, devices, ports, volts, items, bounds.first_order, levels_at)
             at_limit = dict(volts, VDDH=limit[0])
             simulated = smallest(worst_stress(devices, run_stress(cell, devices, ports,
                                                                   operating_runs(cell, at_limit), header, netlist,

@@ -319,33 +319,33 @@ def iterate(update, start, where):
     raise ThresholdError(f"{where}: no convergence in {ITERATIONS} iterations, last at {node:.4f} V")
 
 
-def nmos_bound(vdd, vt_of_vsb):
-    """Source of an NMOS with its gate on VDD and body on VSS, solving node = VDD - Vt(Vsb = node)."""
-    vdd = finite("VDD", vdd)
+def nmos_bound(gate, vt_of_vsb):
+    """Source of an NMOS with its gate at gate and body on VSS, solving node = VG - Vt(Vsb = node)."""
+    gate = finite("VG", gate)
 
     def update(node):
         vt = finite(f"Vt at Vsb {node:.4f} V", vt_of_vsb(node))
-        following = vdd - vt
-        if not 0 <= following <= vdd:
-            raise ThresholdError(f"NMOS Vt of {vt} V at Vsb {node:.4f} V puts the node outside 0 V to VDD")
+        following = gate - vt
+        if not 0 <= following <= gate:
+            raise ThresholdError(f"NMOS Vt of {vt} V at Vsb {node:.4f} V puts the node outside 0 V to VG")
         return following
 
     return iterate(update, 0.0, "NMOS bound")
 
 
-def pmos_bound(vdd, vddh, vt_of_vbs):
-    """Source of a PMOS with its gate on VDD and body on VDDH, solving node = VDD + |Vt(Vbs = VDDH - node)|.
+def pmos_bound(gate, vddh, vt_of_vbs):
+    """Source of a PMOS with its gate at gate and body on VDDH, solving node = VG + |Vt(Vbs = VDDH - node)|.
     vt_of_vbs gives the threshold signed as threshold() does, so negative."""
-    vdd = finite("VDD", vdd)
+    gate = finite("VG", gate)
     vddh = finite("VDDH", vddh)
 
     def update(node):
         vt = finite(f"Vt at Vbs {vddh - node:.4f} V", vt_of_vbs(vddh - node))
-        following = vdd - vt
+        following = gate - vt
         if vt >= 0:
-            raise ThresholdError(f"PMOS Vt of {vt} V at Vbs {vddh - node:.4f} V puts the node outside VDD to VDDH")
+            raise ThresholdError(f"PMOS Vt of {vt} V at Vbs {vddh - node:.4f} V puts the node outside VG to VDDH")
         if following > vddh:
-            raise AboveRail(f"PMOS Vt of {vt} V at Vbs {vddh - node:.4f} V puts the node outside VDD to VDDH")
+            raise AboveRail(f"PMOS Vt of {vt} V at Vbs {vddh - node:.4f} V puts the node outside VG to VDDH")
         return following
 
     return iterate(update, vddh, "PMOS bound")

@@ -228,9 +228,9 @@ LEG = [
 ]
 
 
-def fixed_bounds(item, volts):
+def fixed_bounds(item, volts, gate):
     # a 0.7 V threshold with no body effect
-    return volts["VDD"] - 0.7 if item.kind == "nmos" else volts["VDD"] + 0.7
+    return gate - 0.7 if item.kind == "nmos" else gate + 0.7
 
 
 def limit_of(tmp_path, devices, volts=SUPPLIES):
@@ -241,7 +241,7 @@ def limit_of(tmp_path, devices, volts=SUPPLIES):
 def test_first_order_ranges_of_a_protected_leg(tmp_path):
     cell = shifter_cell(tmp_path)
     ranges = stress.first_order_ranges(cell, LEG, PORTS, SUPPLIES, stress.protected_nodes(LEG, PORTS),
-                                       lambda item: fixed_bounds(item, SUPPLIES))
+                                       lambda item: fixed_bounds(item, SUPPLIES, 1.2))
     assert ranges["d1"] == pytest.approx((0.0, 0.5))
     assert ranges["u1"] == pytest.approx((1.9, 3.0))
     assert ranges["l"] == (0.0, 3.0)
@@ -264,7 +264,7 @@ def test_vddh_just_past_its_maximum_puts_a_device_past_its_rating(tmp_path):
     def margin(vddh):
         volts = dict(SUPPLIES, VDDH=vddh)
         return stress.tightest(LEG, stress.first_order_ranges(cell, LEG, PORTS, volts, items,
-                                                              lambda item: fixed_bounds(item, volts)))[0]
+                                                              lambda item: fixed_bounds(item, volts, volts["VDD"])))[0]
 
     assert margin(4.499) >= 0
     assert margin(4.501) < 0
@@ -299,7 +299,7 @@ def test_pmos_bound_above_vddh_holds_the_node_at_vddh(tmp_path):
     cell = shifter_cell(tmp_path)
     volts = dict(SUPPLIES, VDDH=1.5)
     ranges = stress.first_order_ranges(cell, LEG, PORTS, volts, stress.protected_nodes(LEG, PORTS),
-                                       lambda item: fixed_bounds(item, volts))
+                                       lambda item: fixed_bounds(item, volts, volts["VDD"]))
     assert ranges["u1"] == (1.5, 1.5)
 
 
@@ -318,7 +318,7 @@ def test_pmos_protection_off_vddh_fails(tmp_path):
     guard = Device("mpp9", "sg13_hv_pmos", "l", "vdd", "u1", "vdd", 1.2, 0.5)
     item = stress.Protected("u1", guard, "l", (LEG[3],), "pmos")
     with pytest.raises(StressError, match="body on vdd"):
-        stress.Bounds("", tmp_path).first_order(item, SUPPLIES)
+        stress.Bounds("", tmp_path).first_order(item, SUPPLIES, 1.2)
 
 
 # CONVERGED OPERATING POINT
@@ -389,3 +389,175 @@ def test_settled_runs_refuse_vddh_level_inputs(tmp_path):
     with pytest.raises(StressError):
         stress.settled_sequencing_runs(cell, SUPPLIES)
 
+
+
+# SEQUENCING
+
+def test_cell_with_vddh_has_the_settled_runs(tmp_path):
+    cell = shifter_cell(tmp_path)
+    assert stress.sequencing_runs(cell, SUPPLIES) == stress.settled_sequencing_runs(cell, SUPPLIES)
+
+
+def down_shifter(tmp_path):
+    table = tmp_path / "down.toml"
+    table.write_text('[down]\nfunction = "A"\nports = ["X", "A", "VDD", "VSS"]\n'
+                     'supplies = { VDD = "power", VSS = "ground" }\n'
+                     '[down.pins.A]\ndirection = "input"\nlevel = "VDDH"\n'
+                     '[down.pins.X]\ndirection = "output"\nlevel = "VDD"\n')
+    return characterise.load_cell("down", table)
+
+
+def test_vddh_level_inputs_keep_their_vdd_off_edges(tmp_path):
+    names = [name for name, *_ in stress.sequencing_runs(down_shifter(tmp_path), SUPPLIES)]
+    assert names[:2] == ["sequence_A0", "sequence_A1"]
+    assert len([name for name in names if name.startswith("vdd_off_A_")]) == 4
+
+
+def test_vddh_level_input_on_a_cell_with_vddh_fails(tmp_path):
+    cell = shifter_cell(tmp_path)
+    cell.levels["A"] = "VDDH"
+    with pytest.raises(StressError):
+        stress.sequencing_runs(cell, SUPPLIES)
+
+
+# SECOND CORE
+
+BIASGATE2 = Path(__file__).resolve().parent.parent / "study" / "biasgate2.spice"
+
+
+def test_guards_of_the_second_core(tmp_path):
+    # diode-connected bias devices and keepers to a rail are not guards, and an inverter output beside MN1 is
+    # driven, not protected
+    ports, devices = stress.parse_netlist(BIASGATE2.read_text(), "biasgate2")
+    found = {(item.node, item.guard.name, item.kind) for item in stress.protected_nodes(devices, ports)}
+    assert found == {("u1", "xmpp1", "pmos"), ("u2", "xmpp2", "pmos"), ("uo", "xmpop", "pmos")}
+    assert stress.bias_nets(shifter_cell(tmp_path), devices, ports) == ["p1", "p2", "p3", "vb", "vn"]
+
+
+# a PMOS leg gated on vb, which a diode pair makes between VDDH and VSS
+BIASED = [
+    Device("mn1", "sg13_lv_nmos", "d1", "a", "vss", "vss", 1.08, 0.13),
+    Device("mnp1", "sg13_hv_nmos", "l", "vdd", "d1", "vss", 0.8, 0.6),
+    Device("mpp1", "sg13_hv_pmos", "l", "vb", "u1", "vddh", 1.2, 0.5),
+    Device("mpc1", "sg13_hv_pmos", "u1", "u2", "vddh", "vddh", 0.3, 0.7),
+    Device("mpp2", "sg13_hv_pmos", "r", "vb", "u2", "vddh", 1.2, 0.5),
+    Device("mpc2", "sg13_hv_pmos", "u2", "u1", "vddh", "vddh", 0.3, 0.7),
+    Device("mpd", "sg13_hv_pmos", "vb", "vb", "vddh", "vddh", 1.0, 0.5),
+    Device("mnd", "sg13_hv_nmos", "vb", "vb", "vss", "vss", 0.3, 4.0),
+]
+
+
+class MadeUpBounds(stress.Bounds):
+    def sweep(self, device, bias, vds):
+        return bias
+
+
+def item_at(devices, node):
+    return next(item for item in stress.protected_nodes(devices, PORTS) if item.node == node)
+
+
+def test_bound_of_a_guard_on_an_inner_net_by_hand(tmp_path, monkeypatch):
+    # u1 = 0.5 + 0.6 + 0.1 (3.3 - u1), so u1 = 1.43 / 1.1 = 1.3 V
+    monkeypatch.setattr(stress.threshold, "threshold", lambda vbs: -(0.6 + 0.1 * vbs))
+    item = item_at(BIASED, "u1")
+    assert item.guard.gate == "vb"
+    bound = MadeUpBounds("", tmp_path).first_order(item, dict(SUPPLIES, VDDH=3.3), 0.5)
+    assert bound == pytest.approx(1.3, abs=1e-3)
+
+
+def test_nmos_bound_on_an_inner_net_by_hand(tmp_path, monkeypatch):
+    # d1 = 1.25 - (0.5 + 0.2 d1), so d1 = 0.75 / 1.2 = 0.625 V
+    monkeypatch.setattr(stress.threshold, "threshold", lambda vsb: 0.5 + 0.2 * vsb)
+    guard = Device("mnp1", "sg13_hv_nmos", "l", "vn", "d1", "vss", 0.8, 0.6)
+    item = stress.Protected("d1", guard, "l", (BIASED[0],), "nmos")
+    assert MadeUpBounds("", tmp_path).first_order(item, SUPPLIES, 1.25) == pytest.approx(0.625, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gate_range_takes_both_states_in_either_order(order):
+    states = [{"vb": 0.5}, {"vb": 0.6}][::order]
+    assert stress.gate_range("vb", SUPPLIES, states) == (0.5, 0.6)
+    assert stress.gate_range("vdd", SUPPLIES, states) == (1.2, 1.2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pmos_node_takes_the_lower_gate_level_in_either_order(tmp_path, order):
+    cell = shifter_cell(tmp_path)
+    states = [{"vb": 0.5}, {"vb": 0.6}][::order]
+
+    def bound_of(item):
+        low, high = stress.gate_range(item.guard.gate, SUPPLIES, states)
+        return fixed_bounds(item, SUPPLIES, high if item.kind == "nmos" else low)
+
+    ranges = stress.first_order_ranges(cell, BIASED, PORTS, SUPPLIES, stress.protected_nodes(BIASED, PORTS),
+                                       bound_of, states)
+    assert ranges["u1"] == pytest.approx((1.2, 3.0))
+    assert ranges["vb"] == (0.5, 0.6)
+
+
+def test_inverter_output_beside_an_nmos_guard_stays_within_vdd(tmp_path):
+    devices = [
+        Device("mni", "sg13_lv_nmos", "an", "a", "vss", "vss", 1.0, 0.13),
+        Device("mpi", "sg13_lv_pmos", "an", "a", "vdd", "vdd", 1.0, 0.13),
+        Device("mn1", "sg13_hv_nmos", "l", "vn", "an", "vss", 1.0, 0.6),
+        Device("mpv", "sg13_lv_pmos", "vn", "vss", "vdd", "vdd", 1.0, 0.13),
+        Device("mpk", "sg13_hv_pmos", "vn", "vb", "vddh", "vddh", 1.0, 0.5),
+    ]
+    ranges = stress.first_order_ranges(shifter_cell(tmp_path), devices, PORTS, SUPPLIES, [], None,
+                                       [{"vn": 1.21, "vb": 2.4}, {"vn": 1.2, "vb": 2.4}])
+    assert ranges["an"] == (0.0, 1.21)
+    assert ranges["vn"] == (1.2, 1.21)
+
+
+def tracking_bias(supplies):
+    # vb at 15 % of VDDH in both states
+    return {name: {"vb": 0.15 * supplies["VDDH"]} for name in ("op_A0", "op_A1")}
+
+
+def test_vddh_max_with_a_bias_that_follows_vddh(tmp_path):
+    # mpp1 sees VDDH - vb = 0.85 VDDH from gate to body, so VDDH may reach 3.3 V / 0.85
+    cell = shifter_cell(tmp_path)
+    items = stress.protected_nodes(BIASED, PORTS)
+    vddh, device, pair, volts = stress.vddh_max(cell, BIASED, PORTS, SUPPLIES, items, fixed_bounds, tracking_bias)
+    assert vddh == pytest.approx(3.3 / 0.85, abs=1e-3)
+    assert vddh <= 3.3 / 0.85
+    assert volts == pytest.approx(3.3, abs=1e-3)
+
+
+@pytest.mark.parametrize(("vddh", "past"), [(3.3 / 0.85 - 0.002, False), (3.3 / 0.85 + 0.002, True)])
+def test_bias_gated_leg_just_past_its_vddh_max(tmp_path, vddh, past):
+    cell = shifter_cell(tmp_path)
+    items = stress.protected_nodes(BIASED, PORTS)
+    volts = dict(SUPPLIES, VDDH=vddh)
+    states = list(tracking_bias(volts).values())
+
+    def bound_of(item):
+        return fixed_bounds(item, volts, stress.gate_range(item.guard.gate, volts, states)[0])
+
+    margin = stress.tightest(BIASED, stress.first_order_ranges(cell, BIASED, PORTS, volts, items, bound_of,
+                                                                states))[0]
+    assert (margin < 0) is past
+
+
+def test_inner_nets_without_operating_points_fail(tmp_path):
+    cell = shifter_cell(tmp_path)
+    with pytest.raises(StressError, match="need operating points"):
+        stress.vddh_max(cell, BIASED, PORTS, SUPPLIES, stress.protected_nodes(BIASED, PORTS), fixed_bounds)
+
+
+@pytest.mark.parametrize("states", [[], [{"vn": 1.2}], [{"vb": 0.5}, {}]])
+def test_gate_level_missing_from_the_operating_points_fails(states):
+    with pytest.raises(StressError, match="vb"):
+        stress.gate_range("vb", SUPPLIES, states)
+
+
+@pytest.mark.parametrize("lines", [["node vb 0.5"], ["node vb abc", "node u1 1.3"], []])
+def test_garbled_or_missing_operating_point_fails(tmp_path, lines):
+    path = log_with(tmp_path, lines)
+    with pytest.raises(StressError):
+        stress.read_nodes(path, ["vb", "u1"])
+
+
+def test_missing_operating_point_log_fails(tmp_path):
+    with pytest.raises(StressError, match="no log"):
+        stress.read_nodes(tmp_path / "none.log", ["vb"])
