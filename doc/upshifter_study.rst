@@ -369,8 +369,8 @@ both stages of twostage before it is drawn.
 Changes to the architecture
 ---------------------------
 
-The second core departs from the first core's architecture as follows. The stress checker and the cells take the
-changes over when they are redrawn.
+The second core departs from the first core's architecture as follows. The cells take the changes over when they
+are redrawn, and the stress checker already follows them (doc/stress.rst).
 
 - The PMOS protection is gated from vb, a node made in the cell from VDDH and VSS, and the NMOS protection from
   vn, VDD while VDD is up. Neither is gated on VDD itself, so with VDD off no protection device sits at all of
