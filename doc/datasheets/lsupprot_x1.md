@@ -113,9 +113,9 @@ Worst |Vgs|, |Vgd| and |Vgb| of each device type over the operating runs (both s
 
 | corner | headroom (V) | sequencing headroom (V) | bound error (V) |
 | --- | --- | --- | --- |
-| slow_1p08V_3p00V_125C | 0.4785 | 0.2998 | 0.1613 |
+| slow_1p08V_3p00V_125C | 0.4785 | 0.2999 | 0.1613 |
 | typ_1p20V_3p30V_25C | 0.3504 | -0.0002 | 0.1396 |
-| fast_1p32V_3p60V_m40C | 0.2277 | -0.3002 | 0.2910 |
+| fast_1p32V_3p60V_m40C | 0.2277 | -0.3003 | 0.2910 |
 
 The sequencing headroom binds at the typical and slow corners only, because VDDH is specified up to 3.3 V while VDD is off.
 
