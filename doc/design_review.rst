@@ -628,6 +628,15 @@ tree and are not committed; where a fix is not made yet, the row stands in signo
      - high
      - The area row needs another core family; lsup_x1 is not redrawn on biasgate2.
      - signoff/pending study:second_core_area; doc/upshifter_study.rst, area of the biasgate family.
+   * - V11
+     - lift2 (own-well leg protection, vn a diode above VDD) meets every study row at the 21 points and the drive
+       row on its schematic, but its footprint is 68.6 um2 (118 um2 estimated) with two own NWells, and its margins
+       are 0.03 ns on drive and 0.069 V on the rating at VDDH 3.6 V. No screened core meets the rows below about 62
+       um2 of footprint.
+     - high
+     - None yet. The 65 um2 row stands as a miss; lift2 is the candidate for the redraw, to be run with parasitics
+       and at sf and fs first.
+     - signoff/pending study:second_core_area; doc/upshifter_study.rst, a core with own-well protection.
 
 Delay benches
 -------------

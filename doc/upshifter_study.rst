@@ -115,6 +115,11 @@ Candidates
        between u1 and u2 and one from u1 to uo, vn switched to vb with VDD off
      - 27 (16)
      - 96 um2
+   * - lift2
+     - compact's bias and keepers with the leg protection PMOS MPP1 and MPP2 each in an NWell tied to its source,
+       vn one thick NMOS diode above VDD, and a thin NMOS reservoir on vb to VSS
+     - 28 (19)
+     - 118 um2 and two own NWells
    * - twostage
      - two cascaded biasgate stages, the second driven from the first stage's latch nodes and the input, for
        lsupprot_x1
@@ -416,6 +421,60 @@ each schematic wrapped as lsup_x1) also finds that biasgate2 misses the drive ro
 3.62 ns rise into 100 fF at typ against 2.5 ns (2.21 ns fall). The same run gives 0.969 ns into 10 fF, 5.96 %
 history, 2.60 nA and 0.479 pJ, which agree with the study's figures for biasgate2 in the table above. compact
 rises into 100 fF in 6.22 ns.
+
+A core with own-well protection
+-------------------------------
+
+lift2 (study/lift2.spice) lets the low latch node come further down. MPP1 and MPP2 sit in NWells tied to their
+own sources, so they have no body effect to overcome and u1 or u2 falls to about 0.86 V at tt against about 1.5 V
+in the vb-gated cores, which gives MPO about 2.4 V of gate drive. vn sits one thick NMOS diode above VDD, fed from
+the p1 mirror, which gives the thick pull-downs about 0.6 V more drive and leaves vn near 0.45 V with VDD off. MN1
+is 1.8 um and MN2 0.8 um wide, so that the channel charge the vn-gated devices put on vn cancels over a cycle. Its
+run for this note at the 21 points (``python -m iclevelshift.study lift2``, then ``--table``) meets every row of
+the study:
+
+.. list-table::
+   :header-rows: 1
+
+   * - requirement
+     - lift2
+   * - operating stress headroom
+     - 0.069 V at ss_1p08V_3p60V_m40C (MPD4 gate to body)
+   * - sequencing stress headroom
+     - 0.285 V
+   * - switches within 10 ns
+     - at every point
+   * - worst settled delay, tt
+     - 0.829 ns
+   * - delay 10 ns after the opposite edge, tt
+     - 6.66 %
+   * - DC node shift
+     - 20 uV
+   * - static VDDH current, tt
+     - 5.41 nA
+   * - VDDH energy of one 50 MHz cycle, tt
+     - 0.469 pJ
+
+The sign-off's delay bench on the schematic gives the same 0.829 ns, 6.66 %, 5.41 nA and 0.469 pJ, and 2.47 ns
+rise into 100 fF (1.60 ns fall) against the 2.5 ns drive row. The margins are thin: 0.03 ns on the drive row and
+0.069 V on the rating at VDDH 3.6 V. Away from the points the rows bind at, history reaches 27 % at -40 C with VDDH
+3.0 V and the energy 0.51 pJ to 0.61 pJ at the VDDH 3.6 V points, and the static current is 923 nA at ff, 125 C and
+3.6 V. Parasitics, the own wells' junction capacitance on the latch nodes and the sf and fs processes were not run.
+
+Its device footprint is 68.6 um2 (an estimate of 118 um2), and it needs two own NWells. The vb chain and its
+reservoir take 17.6 um2 of that, the legs 14.4 um2 and the output 12.0 um2, set by the drive row. The reservoir
+holds vb within the rating at 3.6 V, because MPP1 and MPOP change their channel charge on every edge and pull vb
+down by 0.1 V to 0.4 V. Trims of lift2 each broke a row: without the pull-down delay 0.53 pJ and 12.6 % history,
+with a three-diode chain 638 nA, with smaller protection devices 10.1 % history and 2.61 ns at 100 fF. An earlier
+form with a thin capacitor on vn (lift, 74.5 um2) missed only the node shift, by 1.17 V at ss 1.32 V / 3.0 V / -40
+C, because the capacitor's gate current outweighs vn's feed there. Own wells on compact alone made the rise faster
+but let the latch PMOS win against the weak thick pull-down, with falls of 1.0 ns to 1.8 ns or rises of 1.6 ns
+to 4.4 ns.
+
+lift2 is the first core that meets the study's rows and the drive row together on its schematic. By these screens
+neither family meets them below about 62 um2 to 65 um2 of footprint, about 105 um2 to 110 um2 estimated with two
+own NWells, so the 65 um2 row of lsup_x1 is out of reach of both. The candidates of these screens other than
+compact and lift2 are not kept.
 
 Changes to the architecture
 ---------------------------
