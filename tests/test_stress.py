@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -435,13 +436,7 @@ def test_guards_of_the_second_core(tmp_path):
 
 
 # a PMOS leg gated on vb, which a diode pair makes between VDDH and VSS
-BIASED = [
-    Device("mn1", "sg13_lv_nmos", "d1", "a", "vss", "vss", 1.08, 0.13),
-    Device("mnp1", "sg13_hv_nmos", "l", "vdd", "d1", "vss", 0.8, 0.6),
-    Device("mpp1", "sg13_hv_pmos", "l", "vb", "u1", "vddh", 1.2, 0.5),
-    Device("mpc1", "sg13_hv_pmos", "u1", "u2", "vddh", "vddh", 0.3, 0.7),
-    Device("mpp2", "sg13_hv_pmos", "r", "vb", "u2", "vddh", 1.2, 0.5),
-    Device("mpc2", "sg13_hv_pmos", "u2", "u1", "vddh", "vddh", 0.3, 0.7),
+BIASED = [replace(device, gate="vb") if device.name.startswith("mpp") else device for device in LEG] + [
     Device("mpd", "sg13_hv_pmos", "vb", "vb", "vddh", "vddh", 1.0, 0.5),
     Device("mnd", "sg13_hv_nmos", "vb", "vb", "vss", "vss", 0.3, 4.0),
 ]
