@@ -26,6 +26,10 @@ LONGER = 3      # times a run is repeated with its half period doubled before th
 BEND_SHARE = 0.05
 BEND_NS = 0.002
 
+# A timing table must re-simulate within 5 % or 2 ps of ngspice anywhere inside its grid.
+LOOKUP_SHARE = 0.05
+LOOKUP_NS = 0.002
+
 TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6 gmin=1e-15"   # gmin as in the sign-off
 
@@ -279,6 +283,37 @@ def bends(axis, line, probes):
         if abs(measured - expected) > max(BEND_SHARE * abs(measured), BEND_NS):
             added.append(point)
     return added
+
+
+def misses(measured, looked_up, margin=1.0):
+    """True when the two differ by more than margin times both LOOKUP_SHARE of the smaller and LOOKUP_NS."""
+    limit = margin * max(LOOKUP_SHARE * min(abs(measured), abs(looked_up)), LOOKUP_NS)
+    return abs(measured - looked_up) > limit
+
+
+def interval(axis, point):
+    """Index of the first point of the axis interval that holds point."""
+    if len(axis) < 2 or any(later <= earlier for earlier, later in zip(axis, axis[1:])):
+        raise CharacterisationError(f"axis {axis} is not a rising list of two or more points")
+    if not axis[0] <= point <= axis[-1]:
+        raise CharacterisationError(f"{point:g} lies outside the axis {axis}")
+    for index in range(len(axis) - 2):
+        if point <= axis[index + 1]:
+            return index
+    return len(axis) - 2
+
+
+def bilinear(slews, loads, rows, slew, load):
+    """Look-up of a table (rows by slew, columns by load) inside its grid, as a static timing analyser reads it."""
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise CharacterisationError(f"table is not {len(slews)} rows of {len(loads)}")
+    row = interval(slews, slew)
+    column = interval(loads, load)
+    slew_share = (slew - slews[row]) / (slews[row + 1] - slews[row])
+    load_share = (load - loads[column]) / (loads[column + 1] - loads[column])
+    near = rows[row][column] + load_share * (rows[row][column + 1] - rows[row][column])
+    far = rows[row + 1][column] + load_share * (rows[row + 1][column + 1] - rows[row + 1][column])
+    return near + slew_share * (far - near)
 
 
 def midpoints(axis):

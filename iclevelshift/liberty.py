@@ -375,14 +375,32 @@ def floats(text):
         raise LibertyError(f"not a list of numbers: {text!r}") from None
 
 
+def table_numbers(table):
+    """Slews, loads and rows of values of a timing table."""
+    try:
+        slews = floats(table.attributes["index_1"][0][0])
+        loads = floats(table.attributes["index_2"][0][0])
+        rows = [floats(row) for row in table.attributes["values"][0]]
+    except (KeyError, IndexError):
+        raise LibertyError(f"{table.kind}: needs index_1, index_2 and values") from None
+    return slews, loads, rows
+
+
 def table_value(table, slew, load):
     """The entry of a timing table at one of its grid points."""
-    slews = floats(table.attributes["index_1"][0][0])
-    loads = floats(table.attributes["index_2"][0][0])
-    rows = [floats(row) for row in table.attributes["values"][0]]
+    slews, loads, rows = table_numbers(table)
     if slew not in slews or load not in loads:
         raise LibertyError(f"({slew}, {load}) is not a grid point of {table.kind}")
     return rows[slews.index(slew)][loads.index(load)]
+
+
+def table_lookup(table, slew, load):
+    """Bilinear look-up of a timing table inside its grid, as a static timing analyser reads it."""
+    slews, loads, rows = table_numbers(table)
+    try:
+        return characterise.bilinear(slews, loads, rows, slew, load)
+    except characterise.CharacterisationError as error:
+        raise LibertyError(f"{table.kind}: {error}") from None
 
 
 def read(path):

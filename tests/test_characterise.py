@@ -204,6 +204,64 @@ def test_largest_of_nothing_fails():
         characterise.largest([])
 
 
+# LOOK-UP BETWEEN GRID POINTS
+
+SHARE = characterise.LOOKUP_SHARE
+STEP = characterise.LOOKUP_NS
+
+
+@pytest.mark.parametrize("measured, looked_up", [(1.0, 1.0 + SHARE - 1e-6), (1.0 + SHARE - 1e-6, 1.0),
+                                                 (0.01, 0.01 + STEP - 1e-6), (0.01 + STEP - 1e-6, 0.01)])
+def test_within_limit_is_no_miss(measured, looked_up):
+    # at 1 ns the share (50 ps) is the larger limit, at 10 ps the 2 ps
+    assert not characterise.misses(measured, looked_up)
+
+
+@pytest.mark.parametrize("measured, looked_up", [(1.0, 1.0 + SHARE + 1e-6), (1.0 + SHARE + 1e-6, 1.0),
+                                                 (0.01, 0.01 + STEP + 1e-6), (0.01 + STEP + 1e-6, 0.01)])
+def test_past_limit_is_a_miss(measured, looked_up):
+    assert characterise.misses(measured, looked_up)
+
+
+def test_share_is_of_the_smaller_value():
+    # 0.0525 is inside 5 % of 1.05 but not of 1.0
+    assert characterise.misses(1.0, 1.0525) and characterise.misses(1.0525, 1.0)
+
+
+# rows by slew, columns by load; no two corners equal, so swapped axes or rows show
+TABLE_SLEWS = [0.1, 0.3]
+TABLE_LOADS = [0.01, 0.02, 0.04]
+TABLE_ROWS = [[1.0, 2.0, 4.0],
+              [3.0, 7.0, 8.0]]
+
+
+@pytest.mark.parametrize("slew, load, hand", [
+    (0.1, 0.01, 1.0), (0.3, 0.01, 3.0), (0.1, 0.04, 4.0), (0.3, 0.02, 7.0),
+    (0.2, 0.01, 2.0), (0.1, 0.015, 1.5), (0.2, 0.015, (1.0 + 2.0 + 3.0 + 7.0) / 4),
+    (0.15, 0.035, 0.75 * (0.25 * 2.0 + 0.75 * 4.0) + 0.25 * (0.25 * 7.0 + 0.75 * 8.0)),
+])
+def test_bilinear_against_hand_values(slew, load, hand):
+    assert characterise.bilinear(TABLE_SLEWS, TABLE_LOADS, TABLE_ROWS, slew, load) == pytest.approx(hand)
+
+
+@pytest.mark.parametrize("slew, load", [(0.0999, 0.02), (0.3001, 0.02), (0.2, 0.0099), (0.2, 0.0401)])
+def test_bilinear_outside_the_grid_fails(slew, load):
+    with pytest.raises(CharacterisationError, match="outside"):
+        characterise.bilinear(TABLE_SLEWS, TABLE_LOADS, TABLE_ROWS, slew, load)
+
+
+@pytest.mark.parametrize("rows", [TABLE_ROWS[:1], [[1.0, 2.0], [3.0, 7.0]], TABLE_ROWS + [[1.0, 1.0, 1.0]]])
+def test_bilinear_of_wrong_shape_fails(rows):
+    with pytest.raises(CharacterisationError, match="rows of"):
+        characterise.bilinear(TABLE_SLEWS, TABLE_LOADS, rows, 0.2, 0.02)
+
+
+@pytest.mark.parametrize("axis", [[0.1], [0.3, 0.1], [0.1, 0.1]])
+def test_axis_not_rising_fails(axis):
+    with pytest.raises(CharacterisationError, match="rising"):
+        characterise.interval(axis, 0.1)
+
+
 # BENDS AND INTERPOLATION
 
 def test_interpolate_between_and_at_ends():

@@ -1,5 +1,6 @@
 import copy
 import json
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -221,6 +222,66 @@ def test_table_value_round_trip(kind):
 def test_table_value_off_grid_fails(slew, load):
     with pytest.raises(LibertyError, match="not a grid point"):
         liberty.table_value(arc_table(written(), "cell_rise"), slew, load)
+
+
+@pytest.mark.parametrize("kind", characterise.TIMING)
+@pytest.mark.parametrize("slew, load", [(0.02, 0.002), (0.5, 0.07), (0.01, 0.1), (1.0, 0.001)])
+def test_table_lookup_of_a_plane(kind, slew, load):
+    # the made-up tables are planes in slew and load, which a bilinear look-up gives exactly
+    name, table, data, area = entry("isoand_x1")
+    text = liberty.library_text(typical_corner(), [(name, table, data, area)], "pytest")
+    arc = next(arc for arc in data["arcs"] if arc["pin"] == "A")
+    base = arc[kind][0][0] - arc["slews"][0] * 0.2 - arc["loads"][0] * 4.0
+    found = liberty.table_lookup(arc_table(text, kind), slew, load)
+    assert found == pytest.approx(base + slew * 0.2 + load * 4.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("slew, load", [(0.009, 0.01), (1.01, 0.01), (0.1, 0.0009), (0.1, 0.11)])
+def test_table_lookup_outside_the_grid_fails(slew, load):
+    with pytest.raises(LibertyError, match="outside"):
+        liberty.table_lookup(arc_table(written(), "cell_rise"), slew, load)
+
+
+@pytest.mark.parametrize("attribute", ["index_1", "index_2", "values"])
+def test_table_lookup_without_an_attribute_fails(attribute):
+    table = arc_table(written(), "cell_rise")
+    del table.attributes[attribute]
+    with pytest.raises(LibertyError, match="needs index_1, index_2 and values"):
+        liberty.table_lookup(table, 0.1, 0.01)
+
+
+def test_table_lookup_of_a_short_row_fails():
+    table = arc_table(written(), "cell_rise")
+    table.attributes["values"][0][1] = "1, 2"
+    with pytest.raises(LibertyError, match="rows of"):
+        liberty.table_lookup(table, 0.1, 0.01)
+
+
+def test_table_lookup_agrees_with_opensta(tmp_path):
+    corner = "fast_1p32V_3p60V_m40C"
+    path = REPO / "lib" / f"{liberty.LIBRARY}_{corner}.lib"
+    slew, load = 0.6, 0.06
+    (tmp_path / "top.v").write_text("module top (a, iso, x);\n  input a, iso;\n  output x;\n"
+                                    "  isoand_x1 u (.A(a), .ISO(iso), .X(x));\nendmodule\n")
+    script = tmp_path / "dcalc.tcl"
+    script.write_text(f"read_liberty {{{path}}}\nread_verilog {{{tmp_path / 'top.v'}}}\nlink_design top\n"
+                      f"set_input_transition {slew} [get_ports iso]\nset_load {load} [get_ports x]\n"
+                      "report_dcalc -from u/ISO -to u/X -digits 6\n")
+    sta = shutil.which("sta")
+    assert sta, "sta is not on PATH"
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # report_dcalc gives the ISO rise (X fall) first, each edge's delay before its slew
+    found = [float(value) for value in re.findall(r"^Table value = (\S+)$", result.stdout, re.M)]
+    assert len(found) == 4, result.stdout
+    output = pins(liberty.read(path).one("cell", "isoand_x1"))["X"]
+    [timing] = [group for group in output.find("timing") if group.attributes["related_pin"] == "ISO"]
+    ours = [liberty.table_lookup(timing.one(kind), slew, load)
+            for kind in ("cell_fall", "fall_transition", "cell_rise", "rise_transition")]
+    assert ours == pytest.approx(found, rel=1e-4)
+    assert ours[0] != pytest.approx(ours[2], rel=0.05), "rise and fall tables are too alike to tell apart"
 
 
 @pytest.mark.parametrize("text", [
