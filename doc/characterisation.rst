@@ -72,23 +72,64 @@ Grid
    * - load (pF, drive 1)
      - 0.001, 0.004, 0.01, 0.03, 0.1
 
-Loads scale with the drive in cells/cells.toml. After the 5 x 5 grid the characteriser probes the midpoint of
-every interval along each axis at both ends of the other axis. Where a delay or slew at a probe misses the straight
-line between its neighbours by more than 5 % and by more than 2 ps, the midpoint joins that axis and the missing
-points are measured. The nominal point, at which the input capacitance is measured and from which the Verilog path
-delays are taken, is 0.1 ns and 0.01 pF.
+Loads scale with the drive in cells/cells.toml. The nominal point, at which the input capacitance is measured
+and from which the Verilog path delays are taken, is 0.1 ns and 0.01 pF.
+
+A static timing analyser reads a table between its points by bilinear look-up, and every delay and slew table
+must re-simulate within 5 % or 2 ps there as well as on its points. After the 5 x 5 grid the characteriser
+therefore probes the midpoint of every edge and the centre of every cell of the table, and reads each probe from
+the table as the analyser would. A probe that misses its look-up by more than 4 % of the smaller of the two and
+by more than 1.6 ps puts its slew or its load on the grid, whichever it lies off. A centre that misses puts on
+the one axis that alone would bring it within that limit, judged from the probes of its cell's edges, and both
+where neither would. The missing points are measured and the new cells are probed in turn. The probes are held to 0.8 of the limit because a point between two probes
+can miss by a little more than either. A table that still misses after four such rounds stops the
+characterisation. The energy tables of an arc share its grid.
 
 Run of this commit
 ------------------
 
-``make build`` on 8 cores took 4 min 33 s of wall time and 28 min of CPU time, nearly all of it ngspice. Per
-corner, isoand_x1 takes 176 runs (both edges at 50 grid and 32 probe points, 4 leakage and 8 capacitance runs) and
-lsup_x1 86, whose windows are 12 ns and longer. One probe added a point: 65 fF to lsup_x1's loads at the slow
-corner.
+``make lib`` on 8 cores took 13 min 37 s of wall time and 94 min of CPU time, nearly all of it ngspice. Per
+corner, isoand_x1 takes 548 to 600 runs (both edges at every grid and probe point of its two arcs, 4 leakage and
+8 capacitance runs), lsup_x1 202, lsupprot_x1 202 to 238 and lsdn_x1 238 to 378. The probes added these points
+to the 5 x 5 grid:
 
-The sign-off's arcs check simulated the tables again at its own grid points and bends, with every item within its
-5 % or 2 ps. The largest difference was the fast corner's ISO to X rise slew of isoand_x1 (29.8 ps in the table,
-29.2 ps in its run). Its leakage items agree in every state, and its energy items within 1 %.
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - typ
+     - slow
+     - fast
+   * - isoand_x1 A to X
+     - slew 0.65 ns
+     - slews 0.2, 0.65 ns
+     - slew 0.65 ns
+   * - isoand_x1 ISO to X
+     - slews 0.2, 0.65 ns; loads 20, 65 fF
+     - slews 0.2, 0.65 ns; loads 20, 65 fF
+     - slews 0.07, 0.2, 0.65 ns; loads 20, 65 fF
+   * - lsup_x1 A to X
+     - load 65 fF
+     - load 65 fF
+     - load 65 fF
+   * - lsupprot_x1 A to X
+     - load 20 fF
+     - loads 20, 65 fF
+     - load 20 fF
+   * - lsdn_x1 A to X
+     - slews 0.2, 0.475, 0.65 ns
+     - slews 0.2, 0.65 ns
+     - slews 0.2, 0.475, 0.65, 0.825 ns; load 20 fF
+
+Every table entry of the former Liberty and every figure outside the tables came out as before.
+
+The sign-off's arcs check simulated the tables again at its own grid points and bends, with every delay and slew
+item within its 5 % or 2 ps. The largest difference was the fast corner's ISO to X fall slew of isoand_x1 at
+0.07 ns and 4 fF (26.38 ps in the table, 25.81 ps in its run). Its leakage items agree in every state, and its
+energy items within 1 % but for the lsupprot_x1 item listed in signoff/pending. The sign-off re-simulates on
+grid points and bends only, so tests/test_between_points.py re-simulates the extracted cells between grid points
+with its own decks (tests/cases/between_*.sp): isoand_x1 ISO to X fall at 0.6 ns and 60 fF at all three corners
+and lsup_x1 A to X rise at 0.02 ns and 60 fF at typ, each within 5 % or 2 ps of the look-up.
 
 A second, hand-written deck (tests/cases/isoand_x1_arc.sp, run by tests/test_hand_deck.py) measures the ISO to X
 arc at the nominal point with ``trig`` and ``targ`` measures and compares it with the typical table.

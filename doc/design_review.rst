@@ -683,3 +683,9 @@ and read what their first runs showed.
      - The ramp of 0.1 ns drives the buffer's input; the datasheet and doc/delay.rst say so, and the Liberty
        comparison reads the tables at the pin's own slew. lsdn_x1's A gets the 0.1 ns ramp itself.
      - tests/test_delay.py, drawn cells against the Liberty.
+   * - D42
+     - Tables missed ngspice between grid points by up to 9.5 %, always optimistic (isoand_x1 ISO to X fall, fast,
+       0.6 ns, 60 fF).
+     - high
+     - The characteriser probes every edge midpoint and cell centre, and splits cells that miss.
+     - tests/test_between_points.py

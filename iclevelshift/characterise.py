@@ -21,14 +21,12 @@ SETTLED = 0.02  # share of the rail the output must reach by the end of each hal
 QUIET = 0.01    # supply current at the end of each half, as a share of its peak during the edge
 LONGER = 3      # times a run is repeated with its half period doubled before the output is taken as stuck
 
-# A midpoint whose measured figure misses the straight line between its neighbours by more than
-# both of these is added to the grid.
-BEND_SHARE = 0.05
-BEND_NS = 0.002
-
-# A timing table must re-simulate within 5 % or 2 ps of ngspice anywhere inside its grid.
+# A timing table must re-simulate within 5 % or 2 ps of ngspice anywhere inside its grid. The probes between
+# grid points are held to PROBE_MARGIN of that, because a point between two probes can miss by a little more.
 LOOKUP_SHARE = 0.05
 LOOKUP_NS = 0.002
+PROBE_MARGIN = 0.8
+ROUNDS = 4      # rounds of splitting table cells before a table that still misses a probe stops the run
 
 TIMING = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 OPTIONS = ".option method=gear reltol=1e-4 abstol=1e-13 vntol=1e-6 gmin=1e-15"   # gmin as in the sign-off
@@ -266,25 +264,6 @@ def largest(values):
 
 # TABLES
 
-def interpolate(axis, values, point):
-    """Straight line between the two axis points around point."""
-    for index in range(len(axis) - 1):
-        if axis[index] <= point <= axis[index + 1]:
-            share = (point - axis[index]) / (axis[index + 1] - axis[index])
-            return values[index] + share * (values[index + 1] - values[index])
-    raise CharacterisationError(f"{point} lies outside the axis {axis}")
-
-
-def bends(axis, line, probes):
-    """Midpoints of axis whose probed value misses the straight line by more than the bend limits."""
-    added = []
-    for point, measured in probes.items():
-        expected = interpolate(axis, line, point)
-        if abs(measured - expected) > max(BEND_SHARE * abs(measured), BEND_NS):
-            added.append(point)
-    return added
-
-
 def misses(measured, looked_up, margin=1.0):
     """True when the two differ by more than margin times both LOOKUP_SHARE of the smaller and LOOKUP_NS."""
     limit = margin * max(LOOKUP_SHARE * min(abs(measured), abs(looked_up)), LOOKUP_NS)
@@ -318,6 +297,57 @@ def bilinear(slews, loads, rows, slew, load):
 
 def midpoints(axis):
     return [round((axis[index] + axis[index + 1]) / 2, 6) for index in range(len(axis) - 1)]
+
+
+def probe_points(slews, loads):
+    """The midpoint of every edge and the centre of every cell of the grid."""
+    middle_slews, middle_loads = midpoints(slews), midpoints(loads)
+    return ([(slew, load) for slew in middle_slews for load in loads]
+            + [(slew, load) for slew in slews for load in middle_loads]
+            + [(slew, load) for slew in middle_slews for load in middle_loads])
+
+
+def on_line(low, high, value_low, value_high, point):
+    return value_low + (point - low) / (high - low) * (value_high - value_low)
+
+
+def splits(slews, loads, rows, probes):
+    """Slews and loads to add to the grid where the table's look-up misses a probe by more than PROBE_MARGIN
+    of the limit. An edge probe adds its own axis. A centre adds the one axis that alone would bring its look-up
+    within the limit, the one already being added or else the closer, and both where neither would."""
+    new_slews, new_loads = set(), set()
+    centres = []
+    for (slew, load), measured in probes.items():
+        if not misses(measured, bilinear(slews, loads, rows, slew, load), PROBE_MARGIN):
+            continue
+        if slew in slews:
+            new_loads.add(load)
+        elif load in loads:
+            new_slews.add(slew)
+        else:
+            centres.append((slew, load, measured))
+
+    for slew, load, measured in centres:
+        row, column = interval(slews, slew), interval(loads, load)
+        sides = [(slews[row], load), (slews[row + 1], load), (slew, loads[column]), (slew, loads[column + 1])]
+        if any(side not in probes for side in sides):
+            raise CharacterisationError(f"centre probe ({slew}, {load}) comes without the probes of its edges")
+        # the look-up at the centre once its load, or its slew, is on the grid
+        with_load = on_line(slews[row], slews[row + 1], probes[sides[0]], probes[sides[1]], slew)
+        with_slew = on_line(loads[column], loads[column + 1], probes[sides[2]], probes[sides[3]], load)
+        choices = []
+        if not misses(measured, with_load, PROBE_MARGIN):
+            choices.append((load in new_loads, -abs(measured - with_load), "load"))
+        if not misses(measured, with_slew, PROBE_MARGIN):
+            choices.append((slew in new_slews, -abs(measured - with_slew), "slew"))
+        if not choices:
+            new_slews.add(slew)
+            new_loads.add(load)
+        elif max(choices)[2] == "load":
+            new_loads.add(load)
+        else:
+            new_slews.add(slew)
+    return new_slews, new_loads
 
 
 # CHARACTERISATION OF ONE CELL AT ONE CORNER
@@ -407,40 +437,40 @@ class Characteriser:
 
         slews = list(SLEWS_NS)
         loads = list(self.cell.loads())
-        grid = [(slew, load) for slew in slews for load in loads]
-        figures = self.edge_runs(pin, states, grid)
+        figures = self.edge_runs(pin, states, [(slew, load) for slew in slews for load in loads])
+        added_slews, added_loads = set(), set()
 
-        # probe the midpoints along each axis at both ends of the other
-        probes = ([(slew, load) for slew in midpoints(slews) for load in (loads[0], loads[-1])]
-                  + [(slew, load) for load in midpoints(loads) for slew in (slews[0], slews[-1])])
-        probed = self.edge_runs(pin, states, probes)
-        tables = self.tables(states, figures, slews, loads)
-        probe_tables = self.tables(states, probed, None, None, probes)
-        new_slews, new_loads = set(), set()
-        for name in TIMING:
-            for index_load, load in enumerate(loads):
-                if load not in (loads[0], loads[-1]):
-                    continue
-                line = [tables[name][index_slew][index_load] for index_slew in range(len(slews))]
-                values = {slew: probe_tables[name][(slew, load)] for slew in midpoints(slews)}
-                new_slews.update(bends(slews, line, values))
-            for index_slew, slew in enumerate(slews):
-                if slew not in (slews[0], slews[-1]):
-                    continue
-                line = tables[name][index_slew]
-                values = {load: probe_tables[name][(slew, load)] for load in midpoints(loads)}
-                new_loads.update(bends(loads, line, values))
-        if new_slews or new_loads:
+        # probe between the grid points, split the table cells whose look-up misses, and probe the new cells
+        for split in range(ROUNDS + 1):
+            probes = probe_points(slews, loads)
+            figures.update(self.edge_runs(pin, states, [point for point in probes
+                                                        if not self.measured(figures, states, point)]))
+            tables = self.tables(states, figures, slews, loads)
+            probed = self.tables(states, figures, None, None, probes)
+            new_slews, new_loads = set(), set()
+            for name in TIMING:
+                found_slews, found_loads = splits(slews, loads, tables[name], probed[name])
+                new_slews |= found_slews
+                new_loads |= found_loads
+            if not new_slews and not new_loads:
+                break
+            if split == ROUNDS:
+                raise CharacterisationError(
+                    f"{self.cell.name} {pin}: the tables still miss ngspice between grid points after {ROUNDS} "
+                    f"splits, at slews {sorted(new_slews)} ns and loads {sorted(new_loads)} pF")
+            added_slews |= new_slews
+            added_loads |= new_loads
             slews = sorted(set(slews) | new_slews)
             loads = sorted(set(loads) | new_loads)
-            missing = [(slew, load) for slew in slews for load in loads
-                       if (slew, load) not in grid and (slew, load) not in probes]
-            figures.update(probed)
-            figures.update(self.edge_runs(pin, states, missing))
-            tables = self.tables(states, figures, slews, loads)
+            figures.update(self.edge_runs(pin, states, [(slew, load) for slew in slews for load in loads
+                                                        if not self.measured(figures, states, (slew, load))]))
         return {"pin": pin, "sense": sense, "states": [state for state, _ in states],
-                "slews": slews, "loads": loads, "added_slews": sorted(new_slews),
-                "added_loads": sorted(new_loads), **tables}
+                "slews": slews, "loads": loads, "added_slews": sorted(added_slews),
+                "added_loads": sorted(added_loads), **tables}
+
+    @staticmethod
+    def measured(figures, states, point):
+        return all((state_text(state), *point) in figures for state, _ in states)
 
     def tables(self, states, figures, slews, loads, points=None):
         """Tables of the slowest state at each point: lists of rows when slews and loads are given,

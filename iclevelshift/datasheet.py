@@ -1,5 +1,4 @@
 import argparse
-import bisect
 import csv
 import re
 import sys
@@ -155,23 +154,10 @@ def read_stress(folder):
 
 def table_at(table, slew, load):
     """A Liberty table at (slew, load), bilinear between its grid points and exact on them."""
-    slews = liberty.floats(table.attributes["index_1"][0][0])
-    loads = liberty.floats(table.attributes["index_2"][0][0])
-    rows = [liberty.floats(row) for row in table.attributes["values"][0]]
-    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-        raise DatasheetError(f"{table.kind} table is not {len(slews)} x {len(loads)}")
-    if not slews[0] <= slew <= slews[-1] or not loads[0] <= load <= loads[-1]:
-        raise DatasheetError(f"({slew} ns, {load} pF) is outside the {table.kind} table")
-
-    def bracket(axis, value):
-        high = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
-        low = high - 1
-        return low, high, (value - axis[low]) / (axis[high] - axis[low])
-
-    i0, i1, u = bracket(slews, slew)
-    j0, j1, v = bracket(loads, load)
-    return ((1 - u) * (1 - v) * rows[i0][j0] + (1 - u) * v * rows[i0][j1]
-            + u * (1 - v) * rows[i1][j0] + u * v * rows[i1][j1])
+    try:
+        return liberty.table_lookup(table, slew, load)
+    except LibertyError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def lookup_point(unit, slew_ns=SLEW_NS, load_pf=LOAD_PF):

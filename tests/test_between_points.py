@@ -87,9 +87,6 @@ def test_deck_matches_the_table_on_a_grid_point(tmp_path, cell, pin, corner, sle
     assert not wrong, "; ".join(wrong)
 
 
-# The tables of this Liberty miss ngspice at every one of these points; the characteriser probes only along
-# the tables' edges.
-@pytest.mark.xfail(strict=True, reason="the Liberty misses ngspice between its grid points")
 @pytest.mark.parametrize("cell, pin, corner, slew, load, figures", CASES,
                          ids=[f"{case[0]}-{case[2]}-{case[3]}ns-{case[4] * 1000:g}fF" for case in CASES])
 def test_table_look_up_matches_ngspice_between_grid_points(tmp_path, cell, pin, corner, slew, load, figures):

@@ -228,6 +228,14 @@ def test_share_is_of_the_smaller_value():
     assert characterise.misses(1.0, 1.0525) and characterise.misses(1.0525, 1.0)
 
 
+def test_margin_narrows_the_limit():
+    inside = 1.0 + SHARE * characterise.PROBE_MARGIN - 1e-6
+    past = 1.0 + SHARE * characterise.PROBE_MARGIN + 1e-6
+    assert not characterise.misses(1.0, inside, characterise.PROBE_MARGIN)
+    assert characterise.misses(1.0, past, characterise.PROBE_MARGIN)
+    assert not characterise.misses(1.0, past)
+
+
 # rows by slew, columns by load; no two corners equal, so swapped axes or rows show
 TABLE_SLEWS = [0.1, 0.3]
 TABLE_LOADS = [0.01, 0.02, 0.04]
@@ -262,56 +270,169 @@ def test_axis_not_rising_fails(axis):
         characterise.interval(axis, 0.1)
 
 
-# BENDS AND INTERPOLATION
-
-def test_interpolate_between_and_at_ends():
-    axis, values = [0.01, 0.1, 1.0], [1.0, 2.0, 4.0]
-    assert characterise.interpolate(axis, values, 0.055) == pytest.approx(1.5)
-    assert characterise.interpolate(axis, values, 0.01) == pytest.approx(1.0)
-    assert characterise.interpolate(axis, values, 1.0) == pytest.approx(4.0)
-
-
-@pytest.mark.parametrize("point", [0.0099, 1.0001])
-def test_interpolate_outside_axis_fails(point):
-    with pytest.raises(CharacterisationError, match="outside"):
-        characterise.interpolate([0.01, 0.1, 1.0], [1.0, 2.0, 4.0], point)
-
-
-def test_bends_outside_axis_fails():
-    with pytest.raises(CharacterisationError):
-        characterise.bends([0.0, 1.0], [1.0, 1.0], {1.5: 1.0})
-
-
-def share_limit(line_value, sign):
-    """The probe value at which the miss equals BEND_SHARE of the probe."""
-    return line_value / (1 - sign * characterise.BEND_SHARE)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_bend_share_limit(sign):
-    # at 1 ns the share limit (about 50 ps) is the larger one
-    limit = share_limit(1.0, sign)
-    inside, past = 1.0 + (limit - 1.0) * 0.99, 1.0 + (limit - 1.0) * 1.01
-    assert characterise.bends([0.0, 1.0], [1.0, 1.0], {0.5: inside}) == []
-    assert characterise.bends([0.0, 1.0], [1.0, 1.0], {0.5: past}) == [0.5]
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_bend_time_limit(sign):
-    # at 10 ps the 2 ps limit is the larger one
-    step = characterise.BEND_NS
-    inside, past = 0.01 + sign * step * 0.99, 0.01 + sign * step * 1.01
-    assert characterise.bends([0.0, 1.0], [0.01, 0.01], {0.5: inside}) == []
-    assert characterise.bends([0.0, 1.0], [0.01, 0.01], {0.5: past}) == [0.5]
-
-
-def test_bend_past_one_limit_only_is_not_added():
-    # 1 ps off a 10 ps line misses by 10 %, but is inside 2 ps
-    assert characterise.bends([0.0, 1.0], [0.01, 0.01], {0.5: 0.011}) == []
-
-
 def test_midpoints():
     assert characterise.midpoints([0.01, 0.04, 0.1]) == [0.025, 0.07]
+
+
+def test_probe_points_are_every_edge_midpoint_and_centre():
+    points = characterise.probe_points([0.0, 1.0, 2.0], [0.0, 10.0])
+    assert sorted(points) == sorted([(0.5, 0.0), (0.5, 10.0), (1.5, 0.0), (1.5, 10.0),
+                                     (0.0, 5.0), (1.0, 5.0), (2.0, 5.0), (0.5, 5.0), (1.5, 5.0)])
+
+
+def probe_limit(looked_up, sign):
+    """The probe value that misses the look-up by exactly the probe limit, with the look-up the smaller."""
+    share = SHARE * characterise.PROBE_MARGIN
+    return looked_up * (1 + share) if sign > 0 else looked_up / (1 + share)
+
+
+def exact_probes(centres=((0.2, 0.015),)):
+    """Edge probes of the cells around centres, each equal to its look-up."""
+    probes = {}
+    for slew, load in centres:
+        row, column = characterise.interval(TABLE_SLEWS, slew), characterise.interval(TABLE_LOADS, load)
+        for point in ((TABLE_SLEWS[row], load), (TABLE_SLEWS[row + 1], load),
+                      (slew, TABLE_LOADS[column]), (slew, TABLE_LOADS[column + 1])):
+            probes[point] = characterise.bilinear(TABLE_SLEWS, TABLE_LOADS, TABLE_ROWS, *point)
+    return probes
+
+
+def splits(probes):
+    return characterise.splits(TABLE_SLEWS, TABLE_LOADS, TABLE_ROWS, probes)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_split_just_past_the_probe_limit(sign):
+    centre = characterise.bilinear(TABLE_SLEWS, TABLE_LOADS, TABLE_ROWS, 0.2, 0.015)
+    limit = probe_limit(centre, sign)
+    inside = centre + (limit - centre) * 0.999
+    past = centre + (limit - centre) * 1.001
+    assert splits({**exact_probes(), (0.2, 0.015): inside}) == (set(), set())
+
+    # with its edges on the look-up, neither axis alone brings the centre in
+    assert splits({**exact_probes(), (0.2, 0.015): past}) == ({0.2}, {0.015})
+
+
+def test_edge_probe_splits_its_own_axis_only():
+    slew_edge = characterise.bilinear(TABLE_SLEWS, TABLE_LOADS, TABLE_ROWS, 0.2, 0.02)
+    load_edge = characterise.bilinear(TABLE_SLEWS, TABLE_LOADS, TABLE_ROWS, 0.3, 0.03)
+    probes = {(0.2, 0.02): slew_edge * 1.1, (0.3, 0.03): load_edge, (0.1, 0.03): 3.5}
+    assert splits(probes) == ({0.2}, {0.03})
+
+
+def bent_cell(slew_bend, load_bend):
+    """Probes of the cell (0.1 to 0.3 ns, 10 to 15 fF) whose edges bend by the given shares along each axis,
+    and whose centre bends by both."""
+    probes = exact_probes()
+    for point in ((0.1, 0.015), (0.3, 0.015)):
+        probes[point] *= 1 + load_bend
+    for point in ((0.2, 0.01), (0.2, 0.02)):
+        probes[point] *= 1 + slew_bend
+    centre = characterise.bilinear(TABLE_SLEWS, TABLE_LOADS, TABLE_ROWS, 0.2, 0.015)
+    probes[(0.2, 0.015)] = centre * (1 + slew_bend + load_bend)
+    return probes
+
+
+@pytest.mark.parametrize("slew_bend, load_bend, added", [(0.035, 0.01, ({0.2}, set())),
+                                                         (0.01, 0.035, (set(), {0.015}))])
+def test_centre_takes_the_closer_axis_in_both_orders(slew_bend, load_bend, added):
+    # either axis alone brings the centre within the probe limit, the larger bend's one closest
+    assert splits(bent_cell(slew_bend, load_bend)) == added
+
+
+def test_centre_takes_an_axis_already_being_added():
+    # the slew would come closer, but another probe adds the centre's load already
+    probes = bent_cell(0.035, 0.01)
+    probes[(0.3, 0.015)] = characterise.bilinear(TABLE_SLEWS, TABLE_LOADS, TABLE_ROWS, 0.3, 0.015) * 1.1
+    assert splits(probes) == (set(), {0.015})
+
+
+def test_centre_without_its_edges_fails():
+    with pytest.raises(CharacterisationError, match="without the probes of its edges"):
+        splits({(0.2, 0.015): 1.0})
+
+
+# TABLE REFINEMENT ON A MADE-UP CELL
+
+def refined(monkeypatch, surface, slews=(0.1, 0.3, 1.0), loads=(0.01, 0.03, 0.1)):
+    """The arc of the behavioural up-shifter with every edge run replaced by surface(slew, load) in ns,
+    and the points that were run, in order."""
+    run = []
+
+    def edge_runs(pin, states, points):
+        found = {}
+        for slew, load in points:
+            run.append((slew, load))
+            edge = {"delay": surface(slew, load), "slew": surface(slew, load) / 2, "energy": {"VDD": 0.0, "VDDH": 0.1}}
+            for state, _ in states:
+                found[(characterise.state_text(state), slew, load)] = {"rise": edge, "fall": edge}
+        return found
+
+    monkeypatch.setattr(characterise, "SLEWS_NS", slews)
+    monkeypatch.setattr(characterise, "LOADS_PF", loads)
+    characteriser = characterise.Characteriser(upshift_cell(), typical_corner(), UPSHIFT_MODEL, "runs", 1)
+    monkeypatch.setattr(characteriser, "edge_runs", edge_runs)
+    return characteriser.arc("A"), run
+
+
+def quarter_points(slews, loads):
+    """Points at a quarter, a half and three quarters of every table cell, along and across it."""
+    def quarters(axis):
+        return sorted({round(low + (high - low) * share, 9)
+                       for low, high in zip(axis, axis[1:]) for share in (0.0, 0.25, 0.5, 0.75, 1.0)})
+    return [(slew, load) for slew in quarters(slews) for load in quarters(loads)]
+
+
+def test_plane_needs_no_new_point(monkeypatch):
+    arc, run = refined(monkeypatch, lambda slew, load: 0.1 + 0.5 * slew + 4.0 * load)
+    assert arc["slews"] == [0.1, 0.3, 1.0] and arc["loads"] == [0.01, 0.03, 0.1]
+    assert arc["added_slews"] == [] and arc["added_loads"] == []
+    assert len(run) == 9 + 12 + 4 and len(set(run)) == len(run)
+
+
+def bump(slew, load):
+    """1 ns with a bump of height 3 % along each axis in every table cell of a 0.1 to 0.3 ns, 10 to 30 fF grid.
+    Each edge midpoint misses its look-up by 3 %, within the probe limit, and each centre by 6 %."""
+    across = (slew - 0.1) / 0.2
+    down = (load - 0.01) / 0.02
+    return 1.0 + 0.12 * (across * (1 - across) + down * (1 - down))
+
+
+def dome(slew, load):
+    """1 ns with a dome of 8 % inside the cell 0.1 to 0.3 ns, 10 to 30 fF, flat on its edges."""
+    across = (slew - 0.1) / 0.2
+    down = (load - 0.01) / 0.02
+    return 1.0 + 1.28 * across * (1 - across) * down * (1 - down)
+
+
+def test_centre_miss_of_one_axis_splits_that_axis(monkeypatch):
+    arc, run = refined(monkeypatch, bump, slews=(0.1, 0.3), loads=(0.01, 0.03))
+    assert len(arc["added_slews"] + arc["added_loads"]) == 1
+    assert len(set(run)) == len(run)
+
+
+def test_dome_splits_both_axes(monkeypatch):
+    arc, run = refined(monkeypatch, dome, slews=(0.1, 0.3), loads=(0.01, 0.03))
+    assert 0.2 in arc["added_slews"] and 0.02 in arc["added_loads"]
+    assert len(set(run)) == len(run)
+
+
+@pytest.mark.parametrize("surface, slews, loads", [
+    (bump, (0.1, 0.3), (0.01, 0.03)),
+    (dome, (0.1, 0.3), (0.01, 0.03)),
+    (lambda slew, load: 0.05 + 0.8 * math.sqrt(load) + 0.3 * math.sqrt(slew), (0.01, 0.1, 1.0), (0.001, 0.01, 0.1)),
+    (lambda slew, load: 0.3 + 2.0 * load + 0.5 * (1 - math.exp(-slew / 0.2)), (0.1, 0.3, 1.0), (0.01, 0.03, 0.1)),
+])
+def test_refined_tables_hold_between_points(monkeypatch, surface, slews, loads):
+    arc, _ = refined(monkeypatch, surface, slews, loads)
+    for slew, load in quarter_points(arc["slews"], arc["loads"]):
+        looked_up = characterise.bilinear(arc["slews"], arc["loads"], arc["cell_rise"], slew, load)
+        assert not characterise.misses(surface(slew, load), looked_up), (slew, load)
+
+
+def test_step_that_never_settles_fails(monkeypatch):
+    with pytest.raises(CharacterisationError, match="still miss ngspice between grid points"):
+        refined(monkeypatch, lambda slew, load: 1.0 if slew < 0.17 else 2.0)
 
 
 # LEAKAGE

@@ -173,7 +173,7 @@ def test_bilinear_between_points():
 def test_table_of_wrong_size_fails():
     table = grid_table([[1.0, 2.0], [3.0, 5.0]])
     table.attributes["values"] = [["1.0, 2.0", "3.0"]]
-    with pytest.raises(DatasheetError, match="not 2 x 2"):
+    with pytest.raises(DatasheetError, match="not 2 rows of 2"):
         datasheet.table_at(table, 0.2, 0.02)
 
 
