@@ -42,8 +42,10 @@ same through ``voltage_map`` and ``related_power_pin``.
        the largest per edge, and their mean as ``capacitance``
 
 Each run makes one edge of one input from the settled DC state before it, with the other inputs held, as the
-sign-off's own re-simulation does. This matters for lsup_x1, whose latch keeps drifting for tens of nanoseconds
-after its output has switched, so that an edge taken right after the opposite one comes out up to 30 % faster.
+sign-off's own re-simulation does. This matters for both up-shifters, whose latch node held by leakage alone (u1,
+and e1 of lsupprot_x1) keeps drifting long after the output has switched. Their delay therefore depends on how long
+the input rested, and an edge 10 ns after the opposite one comes out up to 91 % faster at typ (history rows in
+signoff/pending).
 
 A run's window must end with its output within 2 % of the rail and with every supply current back within 1 % of
 its peak, counted from its leakage. A run that misses either, or whose output has not crossed its thresholds within
@@ -81,9 +83,9 @@ therefore probes the midpoint of every edge and the centre of every cell of the 
 the table as the analyser would. A probe that misses its look-up by more than 4 % of the smaller of the two and
 by more than 1.6 ps puts its slew or its load on the grid, whichever it lies off. A centre that misses puts on
 the one axis that alone would bring it within that limit, judged from the probes of its cell's edges, and both
-where neither would. The missing points are measured and the new cells are probed in turn. The probes are held to 0.8 of the limit because a point between two probes
-can miss by a little more than either. A table that still misses after four such rounds stops the
-characterisation. The energy tables of an arc share its grid.
+where neither would. The missing points are measured and the new cells are probed in turn. The probes are held
+to 0.8 of the limit because a point between two probes can miss by a little more than either. A table that still
+misses after four such rounds stops the characterisation. The energy tables of an arc share its grid.
 
 Run of this commit
 ------------------

@@ -489,8 +489,8 @@ fF over 120 ns. Those study netlists are not committed. The drawn cell's figures
        leakage, at 1.946 V. Tighter tolerances (reltol 1e-5, either solver) converge to 2.157 V. From the lower
        e1, MPO starts more strongly on and the fall draws 1521 fJ in place of 889 fJ.
      - medium
-     - None in the cell: the Liberty is characterised from the converged operating point. The fall energy does
-       depend on how far e1 has drifted during a long hold, which doc/lsupprot_x1.rst states.
+     - None in the cell: the Liberty is characterised from the converged operating point. The fall energy, delay
+       and slew depend on how far e1 has drifted during a long hold, which doc/lsupprot_x1.rst states.
      - signoff/pending, the arcs item as the design's miss, since the command is not wrong: a node held by leakage
        alone has no well-defined operating point. tests/test_energy.py runs both edges from a converged operating
        point and agrees with the Liberty within 0.3 %.
@@ -689,3 +689,9 @@ and read what their first runs showed.
      - high
      - The characteriser probes every edge midpoint and cell centre, and splits cells that miss.
      - tests/test_between_points.py
+   * - D43
+     - Texts overstated the tables: history as 30 % (91 % at typ), e1 as moving the fall energy alone, slow-process
+       switching without "at 125 C".
+     - medium
+     - Texts narrowed to the pending figures.
+     - signoff/pending history rows, case:C2

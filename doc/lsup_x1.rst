@@ -118,8 +118,9 @@ as fast as MPO can charge it with that drive, and the latch finishes its flip on
 released leg through the protection device, which takes up to about 13 ns at the slow corner. Once settled, u1 sits
 lower (about 1.8 V at the typical corner, held only by leakage), so on the next fall MPO is strongly on and fights
 MNO and MNOP until MPC1 has pulled u1 back up. That fight sets the fall delay and takes most of the VDDH energy.
-Every edge is characterised from the settled state, as the sign-off simulates it, so the tables hold for inputs that
-rest longer than the latch needs to settle. An edge that follows the opposite one within about 10 ns is faster.
+Every edge is characterised from the settled state, as the sign-off simulates it. u1 goes on drifting long after the
+latch has flipped, so an edge stays faster than the tables after rests far longer than 13 ns, and hold analysis with
+the tables is optimistic.
 
 Supply pairs
 ------------
@@ -128,5 +129,5 @@ tests/test_skew.py runs lsup_x1 at the two skewed supply pairs of case C2 on the
 1.08 V with VDDH 3.6 V it switches at every process (rise 2.1 ns to 3.3 ns, fall 3.0 ns to 7.1 ns). At VDD 1.32 V
 with VDDH 3.0 V it does not switch at the typical and fast processes: u1 falls only to about 2.4 V, the latch PMOS
 on the other side stays below threshold, and 3.8 uA to 9.7 uA flow from VDDH. At the slow process it switches in
-20 ns. These two runs are listed misses in the test and in signoff/pending (case:C2), and doc/design_review.rst
-records the finding.
+20 ns at 125 C; at -40 C its rise stalls far beyond that. These two runs are listed misses in the test and in
+signoff/pending (case:C2), and doc/design_review.rst records the finding.

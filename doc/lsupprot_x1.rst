@@ -148,12 +148,14 @@ VDDH,max lies 10 mV to 20 mV above the first-order 3.3 V, from edge coupling ont
 lsupprot_x1 falls 1.6 to 3.4 times faster than lsup_x1 and takes less VDDH energy on the fall, and rises 22 % to
 25 % later. Its area is 24 % larger.
 
-The fall energy depends on e1, which is held only by leakage while A is high and sets how hard MPO fights MNO
-when A falls. At the fast corner, 10 ps and 1 fF, the fall draws 0.89 pJ from the converged operating point (e1 at
-2.157 V). signoff's own arcs deck for that point runs at reltol 1e-3, where ngspice stops with e1 at 1.946 V, and
-the same fall then draws 1.52 pJ. signoff therefore fails the item. The command is not wrong, because a node
-held by leakage alone has no well-defined operating point, so the item stands in signoff/pending as the design's
-miss (doc/design_review.rst, D30).
+The fall energy, delay and slew depend on e1, which is held only by leakage while A is high and sets how hard MPO
+fights MNO when A falls. The tables start from the operating point at reltol 1e-5 (e1 at 2.157 V at the fast
+corner). e1 goes on drifting lower while A stays high, so at the fast corner a fall after A has been high for a
+long time is slower than the tables and draws more energy. At the fast corner, 10 ps and 1 fF, the fall draws
+0.89 pJ from that operating point. signoff's own arcs deck for that point runs at reltol 1e-3, where ngspice
+stops with e1 at 1.946 V, and the same fall then draws 1.52 pJ. signoff therefore fails the item. The command is
+not wrong, because a node held by leakage alone has no well-defined operating point, so the item stands in
+signoff/pending as the design's miss (doc/design_review.rst, D30).
 tests/test_energy.py repeats both edges at that point at reltol 1e-5 and agrees with the Liberty within 0.3 %.
 
 Supply pairs
@@ -162,8 +164,9 @@ Supply pairs
 tests/test_skew.py runs lsupprot_x1 at the skewed supply pairs of case C2 on the extracted netlist. At VDD 1.08 V
 with VDDH 3.6 V it switches at every process (rise 2.6 ns to 4.1 ns, fall 2.1 ns to 5.2 ns). At VDD 1.32 V with
 VDDH 3.0 V its first stage misses as lsup_x1's does: it does not switch at the typical and fast processes, and 2.7
-uA and 22.6 uA flow from VDDH. At the slow process it switches (rise 25.5 ns, fall 0.65 ns). The two misses are
-strict expected failures in the test and stand in signoff/pending under case:C2.
+uA and 22.6 uA flow from VDDH. At the slow process it switches (rise 25.5 ns, fall 0.65 ns) at 125 C; at -40 C
+its rise stalls far beyond that. The two misses are strict expected failures in the test and stand in
+signoff/pending under case:C2.
 
 With VDD off
 ------------

@@ -10,7 +10,7 @@ The picture is rendered by KLayout from build/gds/lsup_x1.gds when the datasheet
 
 ## Known limits
 
-- lsup_x1 does not complete both edges within 10 ns of A, from the settled state, at 18 of the 36 supply and temperature points of its switch_range row (signoff, bench skew_lsup_x1). At VDD 1.32 V with VDDH 3.0 V it does not rise within 10 ns at the tt, ss and ff models, with 2.7 uA to 9.8 uA from VDDH (case C2, tests/test_skew.py).
+- lsup_x1 does not complete both edges within 10 ns of A, from the settled state, at 18 of the 36 supply and temperature points of its switch_range row (signoff, bench skew_lsup_x1). At VDD 1.32 V with VDDH 3.0 V it does not rise within 10 ns at the tt, ss and ff models, with 2.7 uA to 9.8 uA from VDDH (case C2, tests/test_skew.py). At -40 C with VDDH 3.0 V, at the tt and ss models with VDD 1.32 V and at ss with VDD 1.08 V, its edges stall far beyond 10 ns, so the cell does not work there.
 
 ## Pins
 

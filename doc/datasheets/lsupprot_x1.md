@@ -10,8 +10,8 @@ The picture is rendered by KLayout from build/gds/lsupprot_x1.gds when the datas
 
 ## Known limits
 
-- lsupprot_x1 does not complete both edges within 10 ns of A, from the settled state, at 17 of the 36 supply and temperature points of its switch_range row (signoff, bench skew_lsupprot_x1). At VDD 1.32 V with VDDH 3.0 V it does not rise within 10 ns at the tt, ss and ff models, with 5.7 uA to 22.7 uA from VDDH (case C2, tests/test_skew.py).
-- The fall energy depends on how far the leakage-held node e1 has drifted while A was high. The tables hold from the converged operating point. At the fast corner a start with e1 0.2 V lower takes 1.52 pJ in place of 0.89 pJ (doc/lsupprot_x1.rst).
+- lsupprot_x1 does not complete both edges within 10 ns of A, from the settled state, at 17 of the 36 supply and temperature points of its switch_range row (signoff, bench skew_lsupprot_x1). At VDD 1.32 V with VDDH 3.0 V it does not rise within 10 ns at the tt, ss and ff models, with 5.7 uA to 22.7 uA from VDDH (case C2, tests/test_skew.py). At -40 C with VDDH 3.0 V, at the tt and ss models with VDD 1.32 V and at ss with VDD 1.08 V, its edges stall far beyond 10 ns, so the cell does not work there.
+- The fall energy, delay and slew depend on how far the leakage-held node e1 has drifted while A was high. The tables start from the operating point at reltol 1e-5 (e1 at 2.157 V at the fast corner). e1 goes on drifting lower while A stays high, so at the fast corner a fall after A has been high for a long time is slower than the tables and draws more energy. At the fast corner a start with e1 0.2 V lower takes 1.52 pJ in place of 0.89 pJ (doc/lsupprot_x1.rst).
 
 ## Pins
 
