@@ -18,7 +18,8 @@ Va A 0 pwl(0 0 {start} 0 {start + ramp} {vdd})
 Xdut X A VDD VDDH VSS lsup_x1
 Cload X 0 {load}
 
-* The first core's rise into 100 fF takes about 18 ns at typ, and 40 ns more leave room at the slow corner.
+* At the slow corner the rise into 100 fF reaches 80 % of VDDH about 34 ns after A (24.7 ns to 50 % and a
+* 17.1 ns slew in the Liberty), inside the 40 ns run.
 .tran 5p {start + ramp + 40n}
 
 .meas tran cell_rise trig v(A) val={0.5 * vdd} rise=1 targ v(X) val={0.5 * vddh} rise=1
