@@ -52,14 +52,18 @@ def pins(cell):
     return {group.arguments[0]: group for group in cell.find("pin")}
 
 
-def sta_output(path, tmp_path):
+def run_sta(script_text, tmp_path):
     sta = shutil.which("sta")
     assert sta, "sta is not on PATH"
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {{{path}}}\n")
+    script = tmp_path / "script.tcl"
+    script.write_text(script_text)
     result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
                             capture_output=True, text=True, timeout=120)
     return result.returncode, result.stdout + result.stderr
+
+
+def sta_output(path, tmp_path):
+    return run_sta(f"read_liberty {{{path}}}\n", tmp_path)
 
 
 def assert_sta_reads_cleanly(path, tmp_path):
@@ -263,19 +267,14 @@ def test_table_lookup_agrees_with_opensta(tmp_path):
     slew, load = 0.6, 0.06
     (tmp_path / "top.v").write_text("module top (a, iso, x);\n  input a, iso;\n  output x;\n"
                                     "  isoand_x1 u (.A(a), .ISO(iso), .X(x));\nendmodule\n")
-    script = tmp_path / "dcalc.tcl"
-    script.write_text(f"read_liberty {{{path}}}\nread_verilog {{{tmp_path / 'top.v'}}}\nlink_design top\n"
-                      f"set_input_transition {slew} [get_ports iso]\nset_load {load} [get_ports x]\n"
-                      "report_dcalc -from u/ISO -to u/X -digits 6\n")
-    sta = shutil.which("sta")
-    assert sta, "sta is not on PATH"
-    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
-                            capture_output=True, text=True, timeout=120)
-    assert result.returncode == 0, result.stdout + result.stderr
+    code, output = run_sta(f"read_liberty {{{path}}}\nread_verilog {{{tmp_path / 'top.v'}}}\nlink_design top\n"
+                           f"set_input_transition {slew} [get_ports iso]\nset_load {load} [get_ports x]\n"
+                           "report_dcalc -from u/ISO -to u/X -digits 6\n", tmp_path)
+    assert code == 0, output
 
     # report_dcalc gives the ISO rise (X fall) first, each edge's delay before its slew
-    found = [float(value) for value in re.findall(r"^Table value = (\S+)$", result.stdout, re.M)]
-    assert len(found) == 4, result.stdout
+    found = [float(value) for value in re.findall(r"^Table value = (\S+)$", output, re.M)]
+    assert len(found) == 4, output
     output = pins(liberty.read(path).one("cell", "isoand_x1"))["X"]
     [timing] = [group for group in output.find("timing") if group.attributes["related_pin"] == "ISO"]
     ours = [liberty.table_lookup(timing.one(kind), slew, load)
